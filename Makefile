@@ -6,9 +6,15 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl pytest signoff test typical clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := lm_quad lm_mirror lm_rfstage
+LAYOUTS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
+MERGED := $(CORE_CELLS:%=$(BUILD)/merged/%.spice)
+BENCHES := top conv ifbw s11 wake tia_loop startup iip3 noise comp trimdac trim_loop
 
-all: netlists rtl
+.PHONY: all netlists rtl layout merged pytest signoff test typical benches clean
+
+all: netlists rtl layout merged
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -27,6 +33,30 @@ $(BUILD)/rtl/lm_trim.vvp: rtl/lm_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# DRAWN CORE
+# One Magic script draws the three cells of lm_core; GDS stays under build/.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: $(wildcard layout/*.tcl)
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lm_core.tcl >$(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 $(BUILD)/layout/magic.log; echo "no $$gds"; exit 1; }; done
+
+# Magic's extraction writes one device a finger; the benches simulate it with the
+# parallel fingers merged, every capacitor kept (signoff's own match checks the result)
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice python/launchmix/merge_fingers.py
+	signoff extract layout/extract.toml $* >$(BUILD)/merged.$*.log 2>&1 || { cat $(BUILD)/merged.$*.log; exit 1; }
+	PYTHONPATH=python python3 -m launchmix.merge_fingers $(BUILD)/extracted/$*.spice $@
+
+# layout plots for the README, committed: make plots after a layout change
+PYTHON_EXE ?= python3
+.PHONY: plots
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout doc/plots
+
 # TESTS
 pytest:
 	PYTHONPATH=python python3 -m pytest -q tests
@@ -37,12 +67,21 @@ signoff: all
 
 test: pytest signoff
 
-# whole circuit at the typical corner, every bench; offset with two seeds
+# whole circuit at the typical corner: the top bench alone, trim sequence and mixing
 typical: all
-	@for bench in top conv ifbw s11 wake tia_loop startup iip3 noise comp trimdac trim_loop; do \
-	  signoff sim signoff/launchmix.toml $$bench --corner tt || exit 1; done
-	signoff sim signoff/launchmix.toml pdown --corner ff_hot
-	signoff sim signoff/launchmix.toml offset --corner tt --samples 2
+	signoff sim signoff/launchmix.toml top --corner tt
+
+# every bench at the typical corner side by side (make -j8 benches), pdown at ff_hot
+benches: $(BENCHES:%=bench-%) bench-pdown bench-offset
+
+bench-%: all
+	signoff sim signoff/launchmix.toml $* --corner tt -j 1 --out $(BUILD)/signoff/bench.$*
+
+bench-pdown: all
+	signoff sim signoff/launchmix.toml pdown --corner ff_hot -j 1 --out $(BUILD)/signoff/bench.pdown
+
+bench-offset: all
+	signoff sim signoff/launchmix.toml offset --corner tt --samples 2 -j 2 --out $(BUILD)/signoff/bench.offset
 
 clean:
 	rm -rf $(BUILD)
@@ -57,6 +96,18 @@ CROSSING_LIST = python3 -c 'import sys, tomllib; print(*(entry["name"] for entry
 crossings: all
 	@for corner in $$($(CROSSING_LIST) corner); do \
 	  for bench in $$($(CROSSING_LIST) bench); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --out $(BUILD)/work_cross/$$bench.$$corner \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j 2 --out $(BUILD)/work_cross/$$bench.$$corner \
 	      || echo "FAILED $$bench $$corner (log in $(BUILD)/work_cross/$$bench.$$corner/spec)"; \
 	  done; done
+	PYTHONPATH=python python3 -m launchmix.lo_drive $(BUILD)/work_cross/conv.*/spec/values.csv
+
+# TRIM OVER TEMPERATURE AND SUPPLY
+# Each of the 20 seeds trimmed at 27 C and 1.8 V, its code written back at 27 C and 1.8 V
+# and at all four temperature and supply ends. Run by hand; the table goes to doc/records.
+.PHONY: trim-ends
+
+trim-ends: all
+	@mkdir -p doc/records
+	signoff sim benches/trim_ends.toml offset --corner tt --samples 20 --out $(BUILD)/work_trim_ends \
+	  >$(BUILD)/work_trim_ends.log 2>&1; status=$$?; cat $(BUILD)/work_trim_ends.log; \
+	  cp $(BUILD)/work_trim_ends/spec/table.md doc/records/trim_ends.md && exit $$status

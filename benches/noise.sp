@@ -63,8 +63,64 @@ noise v(xtop.xcore.ip, xtop.xcore.in) vrf lin 1 2.45g 2.45g
 set rf_noise = "$&inoise_spectrum"
 
 * IF NOISE
-noise v(if_out) vrf lin 1 5e6 5e6
+* The summary point (the last 1) makes .noise keep one vector for each device and one
+* for each of its noise generators.
+noise v(if_out) vrf lin 1 5e6 5e6 1
 set if_noise = "$&onoise_spectrum"
+
+* LARGEST CONTRIBUTORS
+* ngspice runs backquoted text in the shell, which lists the device totals from the
+* written plot: a kit transistor's name ends in its model, and a resistor's has no
+* _thermal or _1overf suffix. The generators under each device are left out.
+set filetype=ascii
+write noise_if.raw
+let rank_nv = vector(5)*0
+set rank1 = none
+set rank2 = none
+set rank3 = none
+set rank4 = none
+set rank5 = none
+foreach device `cut -s -f3 noise_if.raw | grep -x -e 'onoise.*__[a-z0-9_]*'` `cut -s -f3 noise_if.raw | grep -e '^onoise_r' | grep -v -e '_thermal' -e '_1overf'`
+  let value_nv = $device*1e9
+  if value_nv > rank_nv[4]
+    let rank_nv[4] = value_nv
+    set rank5 = $device
+    if value_nv > rank_nv[3]
+      let rank_nv[4] = rank_nv[3]
+      let rank_nv[3] = value_nv
+      set rank5 = $rank4
+      set rank4 = $device
+      if value_nv > rank_nv[2]
+        let rank_nv[3] = rank_nv[2]
+        let rank_nv[2] = value_nv
+        set rank4 = $rank3
+        set rank3 = $device
+        if value_nv > rank_nv[1]
+          let rank_nv[2] = rank_nv[1]
+          let rank_nv[1] = value_nv
+          set rank3 = $rank2
+          set rank2 = $device
+          if value_nv > rank_nv[0]
+            let rank_nv[1] = rank_nv[0]
+            let rank_nv[0] = value_nv
+            set rank2 = $rank1
+            set rank1 = $device
+          end
+        end
+      end
+    end
+  end
+end
+
+let share = 100*(rank_nv*1e-9)^2/$if_noise^2
+let rank = 0
+foreach device $rank1 $rank2 $rank3 $rank4 $rank5
+  let device_nv = floor(100*rank_nv[rank] + 0.5)/100
+  let device_share = floor(10*share[rank] + 0.5)/10
+  let rank = rank + 1
+  set instance = `echo $device | sed -e 's/^onoise[._]//' -e 's/^[mr][.]//' -e 's/[.]msky130_fd_pr__.*//' -e 's/[.]x0[.]r.*//'`
+  echo "IF noise contributor $&rank: $instance, $&device_nv nV/rtHz, $&device_share % of the output noise power"
+end
 
 * NOISE FIGURE
 let source_noise = 4*$kt*50

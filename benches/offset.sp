@@ -1,11 +1,5 @@
 offset: IF offset before and after the trim search, logic in the loop
-.include ../spice/lm_top.spice
-.include include/harness.sp
-.include include/trim_sequence.sp
-
-* RF input off and terminated
-vrf rf_src 0 dc 0
-rrf rf_src rf_in 50
+.include include/offset_circuit.sp
 
 .control
 save v(if_out) v(xtop.vref) v(scan_out) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -22,5 +22,15 @@ meas ac cin_2g35_ff find cin_ff at=2.35g
 meas ac cin_2g45_ff find cin_ff at=2.45g
 meas ac cin_2g55_ff find cin_ff at=2.55g
 meas ac rin_2g45_ohm find rin_ohm at=2.45g
+
+* WITHOUT THE WELL JUNCTIONS
+* lm_core's p-well difference removed, as the extracted core would be without it
+alterparam well_junction=0
+reset
+ac lin 21 2.35g 2.55g
+let cin_bare_ff = 1e15*imag(-i(vrf)/v(rf_in))/(2*pi*frequency)
+meas ac cin_2g35_nowell_ff find cin_bare_ff at=2.35g
+meas ac cin_2g45_nowell_ff find cin_bare_ff at=2.45g
+meas ac cin_2g55_nowell_ff find cin_bare_ff at=2.55g
 .endc
 .end

@@ -19,9 +19,10 @@ ebuf vrefb vssa vrep vssa 1
 
 * LOOP INJECTION
 * Rf, Cf and the inverting gate all sit on net sum inside lm_tia, so no port
-* can be opened in series. The AC voltage goes in series with the differential
-* input instead, at the non-inverting gate, and the loop gain is the return at
-* sum over the error voltage. Every DC path stays closed.
+* can be opened in series. The AC voltage goes in series with the vref port
+* instead, and the loop gain is the return at sum over the error voltage
+* between the non-inverting gate (behind the reference filter) and sum. Every
+* DC path stays closed.
 vinj vref vrefb dc 0 ac 1
 
 * SOURCE
@@ -39,7 +40,7 @@ cload if_out vssa 5p
 op
 ac dec 50 1k 3g
 
-let loop = v(ifn) / (v(vref) - v(ifn))
+let loop = v(ifn) / (v(xtia.vref_filtered) - v(ifn))
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac dc_loop_gain_db find loop_db at=1k

@@ -89,3 +89,30 @@ Trim loop
   over and handed again. The bench now clocks lm_trim from an event-driven 40 MHz source
   (``d_osc``), and every other logic input still comes through kit buffers. Over 20 seeds
   the residual after trim is -4.5 to +2.5 mV and the scanned code matches.
+* **Scan write held off by power-down.** The controller gated its scan register and
+  its code store with pd, so a stored code could not be written back at wake-up while
+  the analog part is still powered down and the LO stopped. The scan path and the code
+  register now run on the vddd clock whatever pd is, and only the search waits for
+  enable.
+* **Scan bits on the falling clock edge.** The first write-back runs stopped with
+  "timestep too small" at 142.5 ns, where a scan_in edge fell on a falling edge of the
+  event-driven clock. The bit edges now come 7.5 ns after a rising edge.
+
+Drawn core
+----------
+
+* **Device generator placing nothing.** Under ``magic -dnull`` the kit's
+  ``magic::gencell`` placed no device ("Box tool must be present"), because no box exists
+  until one is set. Every placement now sets the box first.
+* **Gate contacts at L 0.15.** The kit's generator ignores the top and bottom gate
+  contact settings for more than one finger at L under 0.26 um and contacts the fingers
+  alternately top and bottom. Each quad unit therefore reaches both sides, and each LO
+  line has a bus on both sides of the row.
+* **Latch-up spacing in lm_mirror.** Magic's full rules flagged header p-diffusion more
+  than 15 um from an n-tap (LU.3), because the only vdda taps were on the far ring. An
+  n-tap column was added at the header's other end.
+* **Device probes lost after extraction.** The extracted lm_quad has one device per
+  finger, named X0 to X39, so conv's ``@m`` probes of the tail currents found nothing.
+  Tail currents and saturation margins moved to the tails bench of
+  ``signoff/margins.toml``, which stays on the schematic, and conv keeps its node
+  voltages.

@@ -31,13 +31,30 @@ module lm_trim (
   wire start_edge = start & ~start_last;
   wire scan_store = ~scan_en & scan_last & scan_load;
 
+  // CODE REGISTER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= MID_SCALE;
+    end else begin
+      // The code register is in the vddd domain, so a scan write also works
+      // while the analog part is powered down, as at every wake-up.
+      if (scan_store) begin
+        code <= shift;
+      end else if (run && busy && strobe) begin
+        // comp_out high: if_out is still above vref, so the bit stays
+        code <= (comp_out ? code : code & ~trial) | (trial >> 1);
+      end else if (run && !busy && start_edge) begin
+        code <= MID_SCALE;
+      end
+    end
+  end
+
   // SEARCH
   // Each bit takes two clocks: the trial code settles through the DAC and
   // the TIA for one clock, then comp_clk is high for one clock. comp_out is
   // read on the edge that ends the strobe, while the SR latch holds it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= MID_SCALE;
       trial      <= '0;
       strobe     <= 1'b0;
       busy       <= 1'b0;
@@ -46,15 +63,6 @@ module lm_trim (
       start_last <= 1'b0;
     end else if (run) begin
       start_last <= start;
-
-      if (scan_store) begin
-        code <= shift;
-      end else if (busy && strobe) begin
-        // comp_out high: if_out is still above vref, so the bit stays
-        code <= (comp_out ? code : code & ~trial) | (trial >> 1);
-      end else if (!busy && start_edge) begin
-        code <= MID_SCALE;
-      end
 
       if (busy) begin
         strobe <= ~strobe;
@@ -88,7 +96,7 @@ module lm_trim (
     if (!rst_n) begin
       shift     <= '0;
       scan_last <= 1'b0;
-    end else if (run) begin
+    end else begin
       scan_last <= scan_en;
       if (scan_en) begin
         if (!scan_last) shift <= code;

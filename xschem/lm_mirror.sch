@@ -7,6 +7,7 @@ E {}
 T {MIRROR PAIR} -60 -260 0 0 0.3 0.3 {}
 T {W 200 L 0.35 at 0.28 mA: low density, Vsg near 0.42 V typical and 0.60 V slow cold} -60 -230 0 0 0.2 0.2 {}
 T {gate node pole near 500 MHz with both gates and the ripple capacitor} -60 -210 0 0 0.2 0.2 {}
+T {bodies on vmir: the pair and the pull-up share one n-well on the header's side} -60 -190 0 0 0.2 0.2 {}
 T {LO RIPPLE} -60 40 0 0 0.3 0.3 {}
 T {1 pF on ifp keeps the mirror gate pole above 150 MHz} -60 70 0 0 0.2 0.2 {}
 T {0.5 pF on ifn, which is also the TIA input} 200 70 0 0 0.2 0.2 {}
@@ -33,7 +34,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vmir}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=ifp}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=ifp}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdda}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vmir}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MPO
 W=200
 L=0.35
@@ -51,7 +52,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=vmir}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=ifp}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=ifn}
-C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vdda}
+C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vmir}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=CRP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=l9 lab=ifp}
 C {lab_pin.sym} 0 150 0 0 {name=l10 lab=vssa}
@@ -76,11 +77,7 @@ T {ties the mirror gate to the switched rail vmir in power-down; tied to vdda, i
 C {lab_pin.sym} 520 -130 0 1 {name=l13 lab=vmir}
 C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=pdb}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=ifp}
-C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=vdda}
-C {devices/capa.sym} 400 120 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 400 90 0 0 {name=l17 lab=ifn}
-C {lab_pin.sym} 400 150 0 0 {name=l18 lab=vssa}
-T {wire load, 20 fF} 420 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=vmir}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MPH
 W=300
 L=0.25

@@ -8,9 +8,6 @@ T {SWITCH PAIR A (tail ip)} -60 -260 0 0 0.3 0.3 {}
 T {SWITCH PAIR B (tail in)} 340 -260 0 0 0.3 0.3 {}
 T {W 40 at 0.14 mA: Vgs near 0.62 V at the LO crossing, 0.13 pF on each LO line} -60 -230 0 0 0.2 0.2 {}
 T {body tied to the pair's source in its own p-well, so the 0.85 V source does not lift Vt by 0.17 V} -60 -210 0 0 0.2 0.2 {}
-T {ISOLATED P-WELLS} -60 180 0 0 0.3 0.3 {}
-T {p-well to deep n-well junction of each pair, 12 x 12 um at 0.7 V reverse: 55 fF on the quad tail} -60 210 0 0 0.2 0.2 {}
-T {a fixed estimate, because the kit's p-well to deep n-well diode model stops ngspice's transient} -60 230 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=ip}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=in}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=lo_p_g}
@@ -91,17 +88,3 @@ C {lab_pin.sym} 580 -130 0 1 {name=l13 lab=ifn}
 C {lab_pin.sym} 540 -100 0 0 {name=l14 lab=lo_p_g}
 C {lab_pin.sym} 580 -70 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 580 -100 0 1 {name=l16 lab=in}
-C {devices/capa.sym} 0 100 0 0 {name=CDA value=55f}
-C {lab_pin.sym} 0 130 0 0 {name=l17 lab=ip}
-C {lab_pin.sym} 0 70 0 0 {name=l18 lab=vdda}
-C {devices/capa.sym} 400 100 0 0 {name=CDB value=55f}
-C {lab_pin.sym} 400 130 0 0 {name=l19 lab=in}
-C {lab_pin.sym} 400 70 0 0 {name=l20 lab=vdda}
-C {devices/capa.sym} 200 100 0 0 {name=CW1 value=15f}
-C {lab_pin.sym} 200 70 0 0 {name=l21 lab=ifp}
-C {lab_pin.sym} 200 130 0 0 {name=l22 lab=vssa}
-T {wire load, 15 fF} 220 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 100 0 0 {name=CW2 value=15f}
-C {lab_pin.sym} 600 70 0 0 {name=l23 lab=ifn}
-C {lab_pin.sym} 600 130 0 0 {name=l24 lab=vssa}
-T {wire load, 15 fF} 620 90 0 0 0.2 0.2 {}

@@ -17,14 +17,38 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=pd}
 C {ipin.sym} -300 -260 0 0 {name=p6 lab=pdb}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -220 0 0 {name=p8 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CC model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=g1}
-C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=rf_in}
-T {20 pF: 3 ohm at 2.45 GHz, so the series reactance takes little of the S11 margin} 20 -300 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p9 lab=g1}
+C {iopin.sym} -300 -180 0 0 {name=p10 lab=n2}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -40 -300 0 0 {name=CC1 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} -40 -330 0 0 {name=lc1t lab=g1}
+C {lab_pin.sym} -40 -270 0 0 {name=lc1b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 20 -300 0 0 {name=CC2 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=lc2t lab=g1}
+C {lab_pin.sym} 20 -270 0 0 {name=lc2b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 80 -300 0 0 {name=CC3 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 80 -330 0 0 {name=lc3t lab=g1}
+C {lab_pin.sym} 80 -270 0 0 {name=lc3b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 140 -300 0 0 {name=CC4 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 -330 0 0 {name=lc4t lab=g1}
+C {lab_pin.sym} 140 -270 0 0 {name=lc4b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -40 -180 0 0 {name=CC5 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} -40 -210 0 0 {name=lc5t lab=g1}
+C {lab_pin.sym} -40 -150 0 0 {name=lc5b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 20 -180 0 0 {name=CC6 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=lc6t lab=g1}
+C {lab_pin.sym} 20 -150 0 0 {name=lc6b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 80 -180 0 0 {name=CC7 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 80 -210 0 0 {name=lc7t lab=g1}
+C {lab_pin.sym} 80 -150 0 0 {name=lc7b lab=rf_in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 140 -180 0 0 {name=CC8 model=cap_mim_m3_2 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 -210 0 0 {name=lc8t lab=g1}
+C {lab_pin.sym} 140 -150 0 0 {name=lc8b lab=rf_in}
+T {eight cap_mim_m3_2 units of 29 x 29 um, 13.6 pF: 4.8 ohm at 2.45 GHz; top plates on g1, metal4 bottom plates on rf_in} -60 -120 0 0 0.2 0.2 {}
+T {eight units gave a better S11 than twelve at every corner: the smaller plate saves more than the added reactance costs} -60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -100 0 0 {name=M1
-W=90
+W=100
 L=0.15
-nf=18
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,11 +63,11 @@ C {lab_pin.sym} 280 -130 0 1 {name=l3 lab=g1}
 C {lab_pin.sym} 240 -100 0 0 {name=l4 lab=g1}
 C {lab_pin.sym} 280 -70 0 1 {name=l5 lab=vssa}
 C {lab_pin.sym} 280 -100 0 1 {name=l6 lab=vssa}
-T {W 90 (18 x 5 um) at 0.65 mA: gm1 + gm3 near 1/(48 ohm) with about 0.1 pF each; wider fails S11 at ss_cold} 300 -110 0 0 0.2 0.2 {}
+T {W 100 (20 x 5 um), 0.60 mA at tt: gm1 + gm3 near 1/(51 ohm) with about 0.1 pF each} 300 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -260 0 0 {name=M3
-W=90
-L=0.15
-nf=18
+W=100
+L=0.2
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,11 +82,12 @@ C {lab_pin.sym} 280 -290 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 240 -260 0 0 {name=l8 lab=vb_cg}
 C {lab_pin.sym} 280 -230 0 1 {name=l9 lab=g1}
 C {lab_pin.sym} 280 -260 0 1 {name=l10 lab=g1}
-T {common gate, same size and current as M1 (bisymmetric); own p-well on its source, so no body effect at 0.75 V} 300 -270 0 0 0.2 0.2 {}
+T {common gate, same width and current as M1 (bisymmetric); own p-well on its source, so no body effect at 0.75 V} 300 -270 0 0 0.2 0.2 {}
+T {L 0.2: at ss_cold M3 sees 0.12 V, where W 90 carried 0.30 mA at L 0.15 and 0.38 mA at L 0.2 from the same vb_cg (s11 operating point)} 300 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -100 0 0 {name=M2
-W=90
+W=100
 L=0.15
-nf=18
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,9 +104,9 @@ C {lab_pin.sym} 640 -70 0 1 {name=l13 lab=vssa}
 C {lab_pin.sym} 640 -100 0 1 {name=l14 lab=vssa}
 T {copies M1 exactly while M4 holds its drain at the input level} 660 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -260 0 0 {name=M4
-W=90
-L=0.15
-nf=18
+W=100
+L=0.2
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,7 +121,7 @@ C {lab_pin.sym} 640 -290 0 1 {name=l15 lab=ip}
 C {lab_pin.sym} 600 -260 0 0 {name=l16 lab=vb_cg}
 C {lab_pin.sym} 640 -230 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 640 -260 0 1 {name=l18 lab=n2}
-T {cascode, gate with M3 on vb_cg} 660 -270 0 0 0.2 0.2 {}
+T {cascode, sized as M3, gate with M3 on vb_cg} 660 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 -100 0 0 {name=RF1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 960 -130 0 0 {name=l19 lab=g1}
 C {lab_pin.sym} 960 -70 0 0 {name=l20 lab=g1f}
@@ -104,11 +129,11 @@ C {lab_pin.sym} 940 -100 0 0 {name=l21 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -100 0 0 {name=CF1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 0 {name=l22 lab=g1f}
 C {lab_pin.sym} 1060 -70 0 0 {name=l23 lab=vssa}
-T {51 kohm x 0.5 pF: 6 MHz, keeps RF and IF off the replica} 980 -160 0 0 0.2 0.2 {}
+T {51 kohm into 0.5 pF and M2R's gate: about 5 MHz, keeps RF and IF off the replica} 980 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M2R
-W=10
+W=100
 L=0.15
-nf=2
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,9 +149,9 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l25 lab=g1f}
 C {lab_pin.sym} 1220 -70 0 1 {name=l26 lab=vssa}
 C {lab_pin.sym} 1220 -100 0 1 {name=l27 lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -260 0 0 {name=M4R
-W=10
-L=0.15
-nf=2
+W=100
+L=0.2
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,11 +166,13 @@ C {lab_pin.sym} 1220 -290 0 1 {name=l28 lab=pbr}
 C {lab_pin.sym} 1180 -260 0 0 {name=l29 lab=vb_cg}
 C {lab_pin.sym} 1220 -230 0 1 {name=l30 lab=n2r}
 C {lab_pin.sym} 1220 -260 0 1 {name=l31 lab=n2r}
-T {1/9 replica of M2 and M4 at the same density, 72 uA} 1240 -200 0 0 0.2 0.2 {}
+T {full-size copy of M2 and M4, 0.61 mA at tt} 1240 -200 0 0 0.2 0.2 {}
+T {Each tail is its branch less the bleed, so a replica error reaches the tail multiplied by k/(1 - k), k being the bleed share.} 1240 -180 0 0 0.2 0.2 {}
+T {A 1/10 replica put 9 % sigma on the bleed, and at full size it is 3.6 %, shared equally by M1 and M2R (tails, tt, 20 seeds).} 1240 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -380 0 0 {name=MBR
-W=20
+W=240
 L=0.35
-nf=2
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,11 +187,12 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l32 lab=vbl}
 C {lab_pin.sym} 1180 -380 0 0 {name=l33 lab=pbr}
 C {lab_pin.sym} 1220 -350 0 1 {name=l34 lab=pbr}
 C {lab_pin.sym} 1220 -380 0 1 {name=l35 lab=vdda}
-T {replica diode, 2 fingers} 1240 -390 0 0 0.2 0.2 {}
+T {replica diode, 24 fingers at 2.5 uA/um} 1240 -460 0 0 0.2 0.2 {}
+T {L stays 0.35: MBR at L 0.5 (W 100, 6 uA/um) took M4R 26 mV into triode at ss_cold (tails operating point)} 1240 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 200 0 0 {name=MBA
-W=110
+W=120
 L=0.35
-nf=11
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,9 +208,9 @@ C {lab_pin.sym} 940 200 0 0 {name=l37 lab=pbr}
 C {lab_pin.sym} 980 230 0 1 {name=l38 lab=ip}
 C {lab_pin.sym} 980 200 0 1 {name=l39 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 200 0 0 {name=MBB
-W=110
+W=120
 L=0.35
-nf=11
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,7 +225,7 @@ C {lab_pin.sym} 1180 170 0 1 {name=l40 lab=vbl}
 C {lab_pin.sym} 1140 200 0 0 {name=l41 lab=pbr}
 C {lab_pin.sym} 1180 230 0 1 {name=l42 lab=in}
 C {lab_pin.sym} 1180 200 0 1 {name=l43 lab=vdda}
-T {11 fingers against 2: 5.5 x 72 uA = 0.40 mA, 61 % of each branch, so 0.25 mA per quad side} 960 250 0 0 0.2 0.2 {}
+T {12 fingers against 24 carry 59 % of the branch at tt (56 to 63 % over corners), above 1/2 because MBA's Vsd exceeds MBR's} 960 250 0 0 0.2 0.2 {}
 T {both share one gate, so their noise and any error are common mode at the quad} 960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=MBH
 W=200
@@ -274,21 +302,3 @@ C {lab_pin.sym} 420 280 0 1 {name=l58 lab=pbr}
 C {lab_pin.sym} 420 250 0 1 {name=l59 lab=vdda}
 T {small standard-threshold switches: input node and replica gate to vssa, bleeder gate to the switched rail vbl} 0 310 0 0 0.2 0.2 {}
 T {a bleeder gate pulled to vdda leaks through the LVT replica diode into vbl and on through the bleeders} 0 330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 250 0 0 {name=CW1 value=30f}
-C {devices/capa.sym} 700 250 0 0 {name=CW2 value=20f}
-C {devices/capa.sym} 800 250 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 600 220 0 0 {name=l60 lab=g1}
-C {lab_pin.sym} 600 280 0 0 {name=l61 lab=vssa}
-C {lab_pin.sym} 700 220 0 0 {name=l62 lab=ip}
-C {lab_pin.sym} 700 280 0 0 {name=l63 lab=vssa}
-C {lab_pin.sym} 800 220 0 0 {name=l64 lab=in}
-C {lab_pin.sym} 800 280 0 0 {name=l65 lab=vssa}
-T {wire loads: input node 30 fF, quad tails 20 fF each} 600 320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 420 0 0 {name=CWM3 value=55f}
-C {devices/capa.sym} 700 420 0 0 {name=CWM4 value=55f}
-C {lab_pin.sym} 600 390 0 0 {name=l66 lab=g1}
-C {lab_pin.sym} 600 450 0 0 {name=l67 lab=vdda}
-C {lab_pin.sym} 700 390 0 0 {name=l68 lab=n2}
-C {lab_pin.sym} 700 450 0 0 {name=l69 lab=vdda}
-T {p-well to deep n-well junctions of M3 and M4, 12 x 12 um at 0.7 V reverse: 55 fF estimates} 600 490 0 0 0.2 0.2 {}
-T {the kit's p-well to deep n-well diode model stops ngspice's transient, so these are fixed} 600 510 0 0 0.2 0.2 {}

@@ -105,7 +105,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -230 0 1 {name=l17 lab=n2}
-C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=vref}
+C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=vref_filtered}
 C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 720 -200 0 1 {name=l20 lab=tail}
 T {body on tail, so no body effect at the 1.0 V ss_cold common mode} 770 -220 0 0 0.2 0.2 {}
@@ -476,3 +476,183 @@ C {lab_pin.sym} 4180 400 0 0 {name=l100 lab=pd}
 C {lab_pin.sym} 4220 430 0 1 {name=l101 lab=vdd1}
 C {lab_pin.sym} 4220 400 0 1 {name=l102 lab=vdda}
 T {std-Vt head switch for the LVT loads, 25 mV drop} 4270 380 0 0 0.2 0.2 {}
+T {REFERENCE FILTER} 4916 -560 0 0 0.3 0.3 {}
+T {vref reaches M2 through its own RC, because the OTA gives vref the noise gain of the high-impedance mirror output.} 4916 -520 0 0 0.2 0.2 {}
+T {The filter sits here at the OTA input, so the route from lm_bias is filtered too and no block gains a port.} 4916 -500 0 0 0.2 0.2 {}
+T {MBYP shorts RFL from enable until the timer ramp crosses the MDETP threshold, so the search never strobes against a settling filter.} 4916 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
+L=84
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5000 -430 0 1 {name=l104 lab=vref}
+C {lab_pin.sym} 5000 -370 0 1 {name=l105 lab=vref_filtered}
+C {lab_pin.sym} 4980 -400 0 0 {name=l106 lab=vssa}
+T {83 kohm, 0.5 MHz corner with CFL1 and CFL2} 5070 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -200 0 0 {name=CFL1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5000 -230 0 1 {name=l107 lab=vref_filtered}
+C {lab_pin.sym} 5000 -170 0 1 {name=l108 lab=vdda}
+T {1.8 pF each, returned to vdda as vref is} 5070 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CFL2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5000 -30 0 1 {name=l109 lab=vref_filtered}
+C {lab_pin.sym} 5000 30 0 1 {name=l110 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 0 0 {name=MBYP
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 5020 170 0 1 {name=l111 lab=vref}
+C {lab_pin.sym} 4980 200 0 0 {name=l112 lab=bypass_gate}
+C {lab_pin.sym} 5020 230 0 1 {name=l113 lab=vref_filtered}
+C {lab_pin.sym} 5020 200 0 1 {name=l114 lab=vref}
+T {bypass, well on vref, so no body effect at the 1.0 V ss_cold vref} 5070 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -400 0 0 {name=MTIM
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5720 -430 0 1 {name=l115 lab=vdda}
+C {lab_pin.sym} 5680 -400 0 0 {name=l116 lab=pb}
+C {lab_pin.sym} 5720 -370 0 1 {name=l117 lab=timer}
+C {lab_pin.sym} 5720 -400 0 1 {name=l118 lab=vdda}
+T {1 uA copy of MPB, so the ramp starts with the TIA bias} 5770 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -200 0 0 {name=MKT
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5720 -230 0 1 {name=l119 lab=timer}
+C {lab_pin.sym} 5680 -200 0 0 {name=l120 lab=pd}
+C {lab_pin.sym} 5720 -170 0 1 {name=l121 lab=vssa}
+C {lab_pin.sym} 5720 -200 0 1 {name=l122 lab=vssa}
+T {empties the timer while powered down} 5770 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 0 0 0 {name=CTIM1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5700 -30 0 1 {name=l123 lab=timer}
+C {lab_pin.sym} 5700 30 0 1 {name=l124 lab=vssa}
+T {3.6 pF with CTIM2} 5770 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 200 0 0 {name=CTIM2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5700 170 0 1 {name=l125 lab=timer}
+C {lab_pin.sym} 5700 230 0 1 {name=l126 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -400 0 0 {name=MDETP
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 -430 0 1 {name=l127 lab=vdda}
+C {lab_pin.sym} 6380 -400 0 0 {name=l128 lab=timer}
+C {lab_pin.sym} 6420 -370 0 1 {name=l129 lab=bypass_on}
+C {lab_pin.sym} 6420 -400 0 1 {name=l130 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 -200 0 0 {name=MDETN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 -230 0 1 {name=l131 lab=bypass_on}
+C {lab_pin.sym} 6380 -200 0 0 {name=l132 lab=timer}
+C {lab_pin.sym} 6420 -170 0 1 {name=l133 lab=vssa}
+C {lab_pin.sym} 6420 -200 0 1 {name=l134 lab=vssa}
+T {bypass_on falls once the ramp passes the inverter threshold} 6470 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 0 0 0 {name=MSL1
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 -30 0 1 {name=l135 lab=vdda}
+C {lab_pin.sym} 6380 0 0 0 {name=l136 lab=pb}
+C {lab_pin.sym} 6420 30 0 1 {name=l137 lab=bypass_pullup}
+C {lab_pin.sym} 6420 0 0 1 {name=l138 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 200 0 0 {name=MSL2
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 170 0 1 {name=l139 lab=bypass_pullup}
+C {lab_pin.sym} 6380 200 0 0 {name=l140 lab=bypass_on}
+C {lab_pin.sym} 6420 230 0 1 {name=l141 lab=bypass_gate}
+C {lab_pin.sym} 6420 200 0 1 {name=l142 lab=vdda}
+T {Starved pull-up: bypass_gate rises over tens of ns, so MBYP returns its channel charge to vref.} 6470 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=MSLN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 370 0 1 {name=l143 lab=bypass_gate}
+C {lab_pin.sym} 6380 400 0 0 {name=l144 lab=bypass_on}
+C {lab_pin.sym} 6420 430 0 1 {name=l145 lab=vssa}
+C {lab_pin.sym} 6420 400 0 1 {name=l146 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 600 0 0 {name=CSLW model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6400 570 0 1 {name=l147 lab=bypass_gate}
+C {lab_pin.sym} 6400 630 0 1 {name=l148 lab=vssa}
+T {0.2 pF} 6470 580 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * LO, 50 ohm through the balun
-vlo lo_src 0 dc 0 sin(0 {lo_on*sqrt(8*50*1e-3*10**(plo_dbm/10))} {flo})
+vlo lo_src 0 dc 0 sin(0 {lo_on*sqrt(8*50*1e-3*10**(plo_dbm/10))} {flo} {lo_delay})
 rlo lo_src lo_in 50
 xbalun lo_in lo_p lo_n lo_balun q={lo_q}
 

@@ -3,9 +3,10 @@
 * pd, start and scan_en pass kit buffers first, so they arrive with real edges.
 *   t_enable  pd falls, after a 30 ns low pulse on rst_n
 *   t_start   one-clock start pulse, then ten clocks of search
-*   t_scan    six scan clocks with scan_load low, read out on scan_out
+*   t_scan    six scan clocks, read out on scan_out; with scan_load high the five
+*             shifted bits of scan_word (MSB first) are written into the code register
 .include ../../spice/lm_trim_cosim.spice
-.param tclk=25n t_enable=60n t_start=600n t_scan=900n
+.param tclk=25n t_enable=60n t_start=600n t_scan=900n scan_load_level=0 scan_word=0
 
 * CLOCK
 * An event-driven 40 MHz clock with rising edges at 5 ns + k x 25 ns, so the controller
@@ -24,8 +25,28 @@ xbrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 xbpd pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 xbstart start_src 0 0 vddd vddd start sky130_fd_sc_hd__buf_2
 xbscan scan_src 0 0 vddd vddd scan_en sky130_fd_sc_hd__buf_2
-xtieload 0 0 vddd vddd tie_hi scan_load sky130_fd_sc_hd__conb_1
-xtiein 0 0 vddd vddd tie_hi2 scan_in sky130_fd_sc_hd__conb_1
+xbload load_src 0 0 vddd vddd scan_load sky130_fd_sc_hd__buf_2
+xbin scan_in_src 0 0 vddd vddd scan_in sky130_fd_sc_hd__buf_2
+
+* SCAN WRITE
+* scan_load stays high one clock past scan_en, for the store edge. Bit k of the word is
+* held around the k-th shift edge at t_scan + 5 ns + k x tclk. Its edges fall 7.5 ns after
+* a rising clock edge, because a bit edge on a falling clock edge stopped the transient
+* with 'timestep too small'.
+.param level_load={scan_load_level*vddd}
+.param bit4={vddd*(floor(scan_word/16) - 2*floor(scan_word/32))}
+.param bit3={vddd*(floor(scan_word/8) - 2*floor(scan_word/16))}
+.param bit2={vddd*(floor(scan_word/4) - 2*floor(scan_word/8))}
+.param bit1={vddd*(floor(scan_word/2) - 2*floor(scan_word/4))}
+.param bit0={vddd*(scan_word - 2*floor(scan_word/2))}
+.param t_bit={t_scan + 5n + 0.3*tclk}
+vload load_src 0 pwl(0 0 {t_scan} 0 {t_scan+0.1n} {level_load} {t_scan+7*tclk} {level_load} {t_scan+7*tclk+0.1n} 0)
+vscan_in scan_in_src 0 pwl(0 0 {t_bit} 0 {t_bit+0.1n} {bit4}
++ {t_bit+tclk} {bit4} {t_bit+tclk+0.1n} {bit3}
++ {t_bit+2*tclk} {bit3} {t_bit+2*tclk+0.1n} {bit2}
++ {t_bit+3*tclk} {bit2} {t_bit+3*tclk+0.1n} {bit1}
++ {t_bit+4*tclk} {bit1} {t_bit+4*tclk+0.1n} {bit0}
++ {t_bit+5*tclk} {bit0} {t_bit+5*tclk+0.1n} 0)
 
 * CONTROLLER
 xtrim clk rst_n start comp_out scan_en scan_load scan_in pd

@@ -4,6 +4,19 @@ LaunchMix is a 2.45 GHz CMOS micromixer downconverter, an analog hard macro on S
 
 The input stage is the CMOS port of the SiGe micromixer in "Monolithic Broadband Gilbert Micromixer With an Integrated Marchand Balun Using Standard Silicon IC Process" (Section III): the common-gate device and the diode it feeds share one current, so the input conductance gm1 + gm3 sets the 50 ohm match with no matching network, and the transconductor and TIA form a Cherry-Hooper pair whose gain is set by the feedback resistor. The differential LO comes from the testbench through a lumped model of a Marchand balun.
 
+## Set-up
+
+On a fresh machine, from the project's root:
+
+```
+make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (top bench), with its figures
+make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
+```
+
+`make typical` takes about four minutes and `make test` about half an hour on 8 cores. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
 ## Operating conditions
 
 | Quantity | Value |
