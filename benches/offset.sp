@@ -3,14 +3,15 @@ offset: IF offset before and after the trim search, logic in the loop
 
 .control
 save v(if_out) v(xtop.vref) v(scan_out) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20p 1.3u 0 20p
+* 40 ps steps (ten to an LO period) are enough for a DC offset and halve the run
+tran 40p 1.08u 0 40p
 
-meas tran vdd_logic avg v(vddd) from=1.2u to=1.3u
-meas tran b4 find v(code4) at=1.29u
-meas tran b3 find v(code3) at=1.29u
-meas tran b2 find v(code2) at=1.29u
-meas tran b1 find v(code1) at=1.29u
-meas tran b0 find v(code0) at=1.29u
+meas tran vdd_logic avg v(vddd) from=0.98u to=1.08u
+meas tran b4 find v(code4) at=1.07u
+meas tran b3 find v(code3) at=1.07u
+meas tran b2 find v(code2) at=1.07u
+meas tran b1 find v(code1) at=1.07u
+meas tran b0 find v(code0) at=1.07u
 * scan bits mid-cycle after the capture edge at t_scan + 5 ns, MSB first
 meas tran s4 find v(scan_out) at=917.5n
 meas tran s3 find v(scan_out) at=942.5n

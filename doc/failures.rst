@@ -116,3 +116,31 @@ Drawn core
   Tail currents and saturation margins moved to the tails bench of
   ``signoff/margins.toml``, which stays on the schematic, and conv keeps its node
   voltages.
+* **S11 at ss_cold with the MIM bottom plate.** With the 20 pF cap_mim_m3_1 and its
+  141 fF metal3 plate carried on rf_in, s11 read -9.77 dB at ss_cold, because the input
+  conductance there was only 13.2 mS: M3 sits at 0.12 to 0.14 V drain-source and lost
+  current at L 0.15. M3 and M4 went to L 0.2, M1 to M4 to 20 fingers, and the coupling
+  capacitor to eight cap_mim_m3_2 units of 29 x 29 um (13.6 pF, 95 fF of metal4 plate).
+  s11 reads -11.43 dB at ss_cold on the schematic with the plate carried.
+* **Top-plate connectors of the MIM array.** The generator leaves a notch in the middle
+  of each strip's end, and a connector there broke met5.2 spacing. The connector now
+  runs into the strip body from one side.
+* **Deep n-well edge.** The deep n-well's edge was 1.015 um from the p-well against
+  1.03 um (nwell.5a). The deep n-well and its n-well ring were grown.
+* **Power-down switch sources through the substrate.** The sources of MPD1 and MPD2
+  reached vssa only through the substrate, which LVS refuses. They are joined to the
+  vssa bus in metal.
+* **Small gate pads.** The generator's unused gate pads broke the metal1 minimum area
+  (met1.6). Every pad got a metal1 bar.
+* **Bleed share of 0.695.** At L 0.35 the bleeder MBA runs at 0.71 V of Vsd against
+  0.52 V on its diode MBR, so the 6:1 finger ratio gave 6.9:1 and the quad tails
+  carried 31 % of the branch instead of 40 %. The ratio is now set from the simulated
+  operating point (12 fingers against 24, 59 % at tt).
+* **Replica mismatch multiplied into the tails.** Each tail is the branch current minus
+  a bleed copied from a replica of M2, so the replica's error reaches the tail times
+  k/(1-k), 2.28 at a bleed share k of 0.695. The W 10 replica (9.2 % sigma against M1)
+  gave tails of 0.69 to 1.44 of nominal over the 20 seeds (tails bench, tt). M2R and
+  M4R became full copies of M2 and M4, MBR 24 fingers, and the vb_cg replica in lm_bias
+  four fingers instead of one. The tails now stay within 0.90 to 1.16 of nominal.
+* **Long bleed mirror channels.** MBR at L 0.5 raised its Vsg and put M4R 26 mV into
+  triode at ss_cold. L 0.35 stays, at 2.5 uA/um, which leaves M4R 0.154 V of margin.

@@ -373,7 +373,7 @@ C {lab_pin.sym} 920 3630 0 1 {name=l157 lab=vssa}
 C {lab_pin.sym} 920 3600 0 1 {name=l158 lab=vssa}
 T {standard threshold, so the sinks leak little in pd} 1060 3580 0 0 0.25 0.25 {}
 T {VB_CG REPLICA} 0 3940 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4000 0 0 {name=MPVB W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4000 0 0 {name=MPVB W=320 L=2 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -381,8 +381,8 @@ C {lab_pin.sym} 20 4030 0 1 {name=l159 lab=vb_cg}
 C {lab_pin.sym} -20 4000 0 0 {name=l160 lab=pg}
 C {lab_pin.sym} 20 3970 0 1 {name=l161 lab=vdds}
 C {lab_pin.sym} 20 4000 0 1 {name=l162 lab=vdda}
-T {36 uA, in triode at ss_cold} 160 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4000 0 0 {name=M3R W=5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {144 uA, in triode at ss_cold} 160 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4000 0 0 {name=M3R W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,8 +390,8 @@ C {lab_pin.sym} 920 3970 0 1 {name=l163 lab=vb_cg}
 C {lab_pin.sym} 880 4000 0 0 {name=l164 lab=vb_cg}
 C {lab_pin.sym} 920 4030 0 1 {name=l165 lab=n1r}
 C {lab_pin.sym} 920 4000 0 1 {name=l166 lab=n1r}
-T {one finger of M3, body on source as in the core} 1060 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 4000 0 0 {name=M1R W=5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {four fingers of M3, body on source as in the core; 4x area for the bleed spread} 1060 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 4000 0 0 {name=M1R W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 1820 3970 0 1 {name=l167 lab=n1r}
 C {lab_pin.sym} 1780 4000 0 0 {name=l168 lab=n1r}
 C {lab_pin.sym} 1820 4030 0 1 {name=l169 lab=vssa}
 C {lab_pin.sym} 1820 4000 0 1 {name=l170 lab=vssa}
-T {one finger of M1} 1960 3980 0 0 0.25 0.25 {}
+T {four fingers of M1} 1960 3980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4200 0 0 {name=CVB W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 4170 0 1 {name=l171 lab=vb_cg}
 C {lab_pin.sym} 0 4230 0 1 {name=l172 lab=vssa}

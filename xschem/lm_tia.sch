@@ -479,7 +479,8 @@ T {std-Vt head switch for the LVT loads, 25 mV drop} 4270 380 0 0 0.2 0.2 {}
 T {REFERENCE FILTER} 4916 -560 0 0 0.3 0.3 {}
 T {vref reaches M2 through its own RC, because the OTA gives vref the noise gain of the high-impedance mirror output.} 4916 -520 0 0 0.2 0.2 {}
 T {The filter sits here at the OTA input, so the route from lm_bias is filtered too and no block gains a port.} 4916 -500 0 0 0.2 0.2 {}
-T {MBYP shorts RFL from enable until the timer ramp crosses the MDETP threshold, so the search never strobes against a settling filter.} 4916 -480 0 0 0.2 0.2 {}
+T {MBYP shorts RFL from enable until the timer ramp trips MDETP and MDETN, so the filter never lags vref while the search strobes.} 4916 -480 0 0 0.2 0.2 {}
+T {It is timed here rather than by the trim logic, because in the field the macro wakes with no search.} 4916 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
 L=84
 model=res_high_po_0p35
@@ -633,7 +634,7 @@ C {lab_pin.sym} 6420 170 0 1 {name=l139 lab=bypass_pullup}
 C {lab_pin.sym} 6380 200 0 0 {name=l140 lab=bypass_on}
 C {lab_pin.sym} 6420 230 0 1 {name=l141 lab=bypass_gate}
 C {lab_pin.sym} 6420 200 0 1 {name=l142 lab=vdda}
-T {Starved pull-up: bypass_gate rises over tens of ns, so MBYP returns its channel charge to vref.} 6470 180 0 0 0.2 0.2 {}
+T {starved pull-up: bypass_gate rises slowly, so MBYP hands most of its channel charge back to vref} 6470 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=MSLN
 W=0.42
 L=0.15

@@ -31,8 +31,8 @@ xbin scan_in_src 0 0 vddd vddd scan_in sky130_fd_sc_hd__buf_2
 * SCAN WRITE
 * scan_load stays high one clock past scan_en, for the store edge. Bit k of the word is
 * held around the k-th shift edge at t_scan + 5 ns + k x tclk. Its edges fall 7.5 ns after
-* a rising clock edge, because a bit edge on a falling clock edge stopped the transient
-* with 'timestep too small'.
+* a rising clock edge and take 1 ns, because sharper edges, and edges on a falling clock
+* edge, stopped the powered-down transient with 'timestep too small'.
 .param level_load={scan_load_level*vddd}
 .param bit4={vddd*(floor(scan_word/16) - 2*floor(scan_word/32))}
 .param bit3={vddd*(floor(scan_word/8) - 2*floor(scan_word/16))}
@@ -40,13 +40,13 @@ xbin scan_in_src 0 0 vddd vddd scan_in sky130_fd_sc_hd__buf_2
 .param bit1={vddd*(floor(scan_word/2) - 2*floor(scan_word/4))}
 .param bit0={vddd*(scan_word - 2*floor(scan_word/2))}
 .param t_bit={t_scan + 5n + 0.3*tclk}
-vload load_src 0 pwl(0 0 {t_scan} 0 {t_scan+0.1n} {level_load} {t_scan+7*tclk} {level_load} {t_scan+7*tclk+0.1n} 0)
-vscan_in scan_in_src 0 pwl(0 0 {t_bit} 0 {t_bit+0.1n} {bit4}
-+ {t_bit+tclk} {bit4} {t_bit+tclk+0.1n} {bit3}
-+ {t_bit+2*tclk} {bit3} {t_bit+2*tclk+0.1n} {bit2}
-+ {t_bit+3*tclk} {bit2} {t_bit+3*tclk+0.1n} {bit1}
-+ {t_bit+4*tclk} {bit1} {t_bit+4*tclk+0.1n} {bit0}
-+ {t_bit+5*tclk} {bit0} {t_bit+5*tclk+0.1n} 0)
+vload load_src 0 pwl(0 0 {t_scan} 0 {t_scan+1n} {level_load} {t_scan+7*tclk} {level_load} {t_scan+7*tclk+1n} 0)
+vscan_in scan_in_src 0 pwl(0 0 {t_bit} 0 {t_bit+1n} {bit4}
++ {t_bit+tclk} {bit4} {t_bit+tclk+1n} {bit3}
++ {t_bit+2*tclk} {bit3} {t_bit+2*tclk+1n} {bit2}
++ {t_bit+3*tclk} {bit2} {t_bit+3*tclk+1n} {bit1}
++ {t_bit+4*tclk} {bit1} {t_bit+4*tclk+1n} {bit0}
++ {t_bit+5*tclk} {bit0} {t_bit+5*tclk+1n} 0)
 
 * CONTROLLER
 xtrim clk rst_n start comp_out scan_en scan_load scan_in pd
