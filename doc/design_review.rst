@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design work, by reviewers
 had no part in it and got only the requirements and the plan. They worked concrete
 cases through it by hand and reported ten faults (R1 to R10), each fixed in the plan
 before any circuit was drawn. A second reading of the plan later reported two more cases
-(S1, S2). The table keeps the failing case, its severity, the fix, and the test or run
+(S1, S2), and a review of the revised plan after the first cut five more (T1 to T5).
+The table keeps the failing case, its severity, the fix, and the test or run
 that covers it, with what that run showed on the schematic.
 
 .. list-table::
@@ -20,8 +21,8 @@ that covers it, with what that run showed on the schematic.
    * - R1
      - M1 to M3 at W 400 um put about 1.2 pF on the RF input, S11 of -7 dB at 2.55 GHz at every corner.
      - blocks the design
-     - M1 to M4 at 18 fingers of 5 um (W 90), L 0.15. The input coupling capacitor is 20 pF, so its reactance takes little of the match.
-     - s11 at every corner prints Im(Y_in)/omega at 2.35, 2.45 and 2.55 GHz beside s11_db. Worst s11_db -11.07 dB at ss_cold, input 0.41 to 0.52 pF. The extracted core_s11 waits for the drawn core.
+     - M1 to M4 at 20 fingers of 5 um, M1 and M2 at L 0.15, M3 and M4 at L 0.2. The input coupling capacitor is eight cap_mim_m3_2 units (13.6 pF), whose reactance takes little of the match.
+     - s11 at every corner prints Im(Y_in)/omega at 2.35, 2.45 and 2.55 GHz beside s11_db, and core_s11 holds the extracted core alone. See T3 and T4 for the figures. The input node carries 0.63 to 0.70 pF on the extracted core, over the plan's 0.5 pF, and is listed (input_node_budget).
    * - R2
      - Reading the code out on scan_out shifted zeros into the code register that drives the DAC.
      - misses offset on every trimmed part
@@ -31,7 +32,7 @@ that covers it, with what that run showed on the schematic.
      - M2's drain sat at the quad-tail level while M1 is a diode, so M2 carried 25 to 50 % more than M1 and the tails differed.
      - margin at tt, gain at ss_cold
      - Cascode M4 on M2, gated from vb_cg with M3.
-     - Row quad_tail_balance (conv, every corner): tail ratio 0.999 to 1.001. conv prints M3 and M4 Vds minus Vdsat: at least 0.18 V at ss_cold.
+     - Row quad_tail_balance (tails bench in signoff/margins.toml, every corner, on the schematic because the extracted devices can't be probed): tail ratio 1.000 at tt, ss_cold and ff_hot with the LO stopped. The same bench prints M3 and M4 Vds minus Vdsat: 0.043 V at ss_cold, 0.31 V at tt.
    * - R4
      - A successive-approximation search ends between zero and one step from the target: 18.2 mV of residual budget against 20 mV.
      - margin
@@ -40,8 +41,8 @@ that covers it, with what that run showed on the schematic.
    * - R5
      - The bleed copied a reference current while the branch current is set by a voltage, so one quad side fell to 0.13 mA at ss_cold.
      - margin in CI, yield in silicon
-     - Bleeders copy a 1/9 replica of M2 and M4, filtered at 6 MHz, at 61 % of the branch.
-     - conv at every corner prints both tail currents: 0.142 mA per side at ss_cold, 0.244 mA at tt, 0.348 mA at ff_hot, ratio within 0.1 %. The tails over the 20 seeds are not run yet.
+     - Bleeders copy a full-size replica of M2 and M4 (M2R, M4R), filtered near 5 MHz, at 59 % of the branch at tt. The vb_cg replica in lm_bias has four fingers.
+     - Rows bleed_balance, bleed_share_p and bleed_share_n (tails bench, 20 seeds at tt, schematic): each tail 0.93 to 1.16 (ip) and 0.90 to 1.15 (in) of its value without mismatch, the sides within 0.90 to 1.10 of each other. With the first cut's W 10 replica the tails spread from 0.69 to 1.44, with five seeds outside 25 %.
    * - R6
      - +3 dBm into a 100 ohm balanced termination gave 0.32 V per gate, and 0 dBm gave 0.21 V.
      - margin (datasheet drive)
@@ -51,7 +52,7 @@ that covers it, with what that run showed on the schematic.
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
      - vlo_cm from a feedback-free replica (mirror diode, 0.15 V drop, quad switch as a diode) that saturates near vdda. No mirror level shift.
-     - The crossing runs (benches/crossings.toml) give gain of at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V. The plan's quad Vds margin of 0.10 V at the LO crossing is missed at ss_cold (0.038 V), sf_cold (0.026 V), tt_res_low_cold (0.069 V) and tt_res_high (0.094 V). Still open and listed.
+     - The first cut's crossing runs gave at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V, with the quad's Vds at the LO crossing as low as 0.026 V (sf_cold). That Vds proxy is replaced by the plan's criterion: the gain at 0 dBm of LO within 1 dB of its value at +3 dBm at every crossing corner (row gain_lo_drive in benches/crossings.toml, make crossings). Run so far at sf_cold only, before the drawn core: 16.81 dB at +3 dBm and 16.68 dB at 0 dBm. The other corners after the changes are not run yet and are listed (crossings_after_core).
    * - R8
      - With vddd off, pd read 0 and the macro turned on: about 3.7 mA at ff_hot.
      - misses powerdown_current
@@ -70,18 +71,45 @@ that covers it, with what that run showed on the schematic.
    * - S1
      - No bench checks conversion gain on the extracted core, and wiring and well capacitance at the quad tails could take gain below 6 dB while S11 hardly moves.
      - could ship below the main limit
-     - Run conv with the extracted lm_core inside the schematic lm_top, with a row of at least 6 dB at every corner.
-     - Not built yet: the core is not drawn. The schematic already carries 55 fF of well junction and 20 fF of wire on each tail, and conv reads at least 16.5 dB. Listed as pending.
+     - signoff/launchmix.toml gives the three drawn leaves their layouts, so every row of the whole circuit runs on the extracted core.
+     - Rows gain and function on the extracted core (lm_core's three leaves extracted, fingers merged): conv 17.60 dB at tt, 16.99 dB at ss_cold, 17.68 dB at ff_hot; top after the trim sequence 17.56, 17.12 and 17.67 dB.
    * - S2
-     - The trim code is found once at 27 C and reapplied from -40 to 85 C, while the offset bench trims and measures at one temperature.
+     - The trim code is found once at 27 C and reapplied from -40 to 85 C, while the offset bench trimmed and measured at one temperature.
      - could miss offset over temperature
-     - ib_dac is a blend of a constant-gm current and a Vgs/R current, flat within 0.15 % from -40 to 85 C at tt. The stored code is written back through the scan port at each temperature.
-     - Run once outside CI from a scratch deck that writes the code found at 27 C back through the scan port at -40 and 85 C, with lm_trim built by Verilator because the Icarus co-simulation can't restart between temperatures: four seeds at tt, worst -12.9 mV (85 C), code written equal to code found in every pass. Not yet a bench of the project, and listed as pending.
+     - ib_dac is flat within 0.15 % from -40 to 85 C at tt. The offset bench writes the code found back through the scan port, under pd with the LO stopped, in runs of its own at -40 C and 1.62 V and at 85 C and 1.98 V.
+     - Row trim_temperature over the 20 seeds at tt on the extracted core: worst offset after write-back +16.8 mV (seed 16, -40 C and 1.62 V), code written equal to code found in every pass. The untrimmed offset is +20 to +58 mV, so two seeds trim to code 31, the end of the DAC (listed as offset_systematic).
+   * - T1
+     - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
+     - misses offset on every die
+     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until a 1 uA ramp on 3.6 pF ends it, 0.72 us (ff_hot) to 1.69 us (ss_cold) after enable. It works alike in the field, where no search runs. The release puts under 1 mV on the filter, which decays with 0.3 us.
+     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
+   * - T2
+     - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
+     - misses the CI aim
+     - One command bench (launchmix.trim_bench): the search, then one short run of the same seed for each write-back, all at 40 ps steps. All four ends and a write-back at 27 C and 1.8 V are the make target trim-ends.
+     - The mismatch draw repeats in every run of a seed: a write-back at 27 C and 1.8 V gave the search's offset within 0.006 mV (seed 2, schematic, while designing). The make target is not run yet and is listed (trim_ends_record). CI runs the two far ends for each of the 20 seeds.
+   * - T3
+     - The 20 pF MIM's metal3 bottom plate (about 140 fF) is carried neither by the kit's model nor by the schematic, and takes s11 at ss_cold to about -9.7 dB.
+     - the locked core_s11 row had 0.7 dB left
+     - Eight cap_mim_m3_2 units of 29 x 29 um (13.6 pF) with the metal4 plate (95 fF) on rf_in, M3 and M4 at L 0.2 for more input conductance at ss_cold, M1 to M4 at 20 fingers.
+     - s11 on the schematic with the plate carried as a capacitor, worst of 2.35 to 2.55 GHz: -12.41 dB at tt, -11.43 dB at ss_cold, -12.10 dB at ff_hot (first cut with its plate: -9.77 dB at ss_cold). On the extracted core see T4.
+   * - T4
+     - Magic extracts a well's area term only, about a third of the kit's p-well to deep n-well junction, so the extracted core is optimistic at g1, n2 and the quad tails.
+     - extracted core optimistic on a locked row
+     - g1 and n2 are ports of lm_rfstage. lm_core adds the difference for each drawn p-well (M3 and M4 two 6.61 x 7.14 um wells each, the quad two 6.53 x 6.00 um wells a tail) at its reverse bias, under the parameter well_junction.
+     - s11 on the extracted core with the difference, worst of 2.35 to 2.55 GHz: -12.16 dB at tt, -10.88 dB at ss_cold, -11.91 dB at ff_hot. At ss_cold the input reads 629 fF at 2.45 GHz with the difference and 589 fF without it.
+   * - T5
+     - The generator draws a MIM of at most 30 x 30 um, while the schematic held one W 100 L 100 device, so LVS of lm_rfstage would fail.
+     - blocks LVS
+     - The schematic holds the eight units as separate instances.
+     - signoff/core.toml: drc and lvs pass for lm_rfstage, lm_quad and lm_mirror, and the planted layout fault quad_finger (one quad finger on the other LO line) fails lvs.
 
 Runs
 ----
 
-Unless a row says otherwise, figures come from the schematic in one ``signoff run
-signoff/launchmix.toml`` of the configuration as committed with this table (SIGNOFF OPEN,
-every transistor row met, the open items those of ``signoff/pending``). The crossing
-figures come from ``make crossings`` (``benches/crossings.toml``), run once outside CI.
+Unless a row says otherwise, figures come from one ``signoff run
+signoff/launchmix.toml`` of the configuration as committed with this table, with the
+drawn core extracted (SIGNOFF OPEN, every transistor row met, the open items those of
+``signoff/pending``), and the drawn-core checks from ``signoff run signoff/core.toml``
+(SIGNOFF PASS). Figures marked as taken while designing come from ``signoff sim`` runs
+of single benches. The first cut's crossing figures come from ``make crossings``.

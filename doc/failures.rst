@@ -65,6 +65,17 @@ TIA
 * **Low first-stage gain.** LVT PMOS loads at L 0.35 lost 4 dB of loop gain to
   channel-length modulation, so they went to L 0.5.
 
+* **No LVT PMOS at L 0.15.** The first filter bypass switch was an LVT PMOS at L 0.15,
+  which has no model bin, so the netlist failed to load. It is L 0.35.
+* **Charge from a fast release.** With inverter edges on the bypass gate the release put
+  2 to 3 mV on the filtered vref. A starved pull-up with 0.2 pF on the gate turns the
+  switch off slowly, and the step is under 1 mV.
+* **Bypass barely on at ss_cold.** Driven straight from the ramp with its well on vdda,
+  the switch hardly conducted at the 1.0 V vref of ss_cold, and the OTA's vref lagged by
+  3.3 mV at the MSB strobe. The well moved to vref and the gate got full swing.
+* **Bypass opened too early.** A 0.8 pF timer opened the bypass 141 ns after enable at
+  ff_hot, before vref had settled, which left up to 5 mV. The timer is 3.6 pF.
+
 Trim loop
 ---------
 

@@ -46,17 +46,27 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 | Cell | View | Contents |
 |---|---|---|
-| lm_rfstage | xschem | M1 to M4 (18 x 5 um LVT), bleeders from a replica of M2, 20 pF input coupling, power-down switches |
-| lm_quad | xschem | four LVT switches, each pair in its own p-well tied to the pair's source |
-| lm_mirror | xschem | LVT PMOS mirror behind a standard-threshold header, LO-ripple capacitors |
+| lm_rfstage | xschem, drawn | M1 to M4 (20 x 5 um LVT, M3 and M4 at L 0.2), bleeders from a full-size replica of M2 and M4, eight 29 x 29 um MIM units (13.6 pF) of input coupling, power-down switches |
+| lm_quad | xschem, drawn | four LVT switches in an A B B A row of p-wells, each pair's wells tied to its source |
+| lm_mirror | xschem, drawn | LVT PMOS mirror in an n-well behind a standard-threshold header, LO-ripple capacitors |
 | lm_loin | xschem | LO coupling, 200 ohm termination, gate bias resistors |
-| lm_tia | xschem | two-stage Miller OTA, Rf 1 kohm, Cf 1.5 pF |
+| lm_tia | xschem | two-stage Miller OTA, Rf 1 kohm, Cf 1.5 pF, its own vref filter (0.5 MHz) with a self-timed bypass after enable |
 | lm_trimdac | xschem | 5-bit binary steering DAC and the search half unit |
 | lm_comp | xschem | dynamic preamplifier, StrongARM latch, SR latch, own vref RC tap |
 | lm_bias | xschem | constant-gm reference, replicas for vb_cg, vlo_cm and vref, pd shifter |
-| lm_core | SPICE | lm_rfstage, lm_quad and lm_mirror (the core to be drawn) |
+| lm_core | SPICE | lm_rfstage, lm_quad and lm_mirror, and the p-well junction that Magic's extraction leaves out |
 | lm_top | SPICE | every analog leaf |
 | lm_trim | SystemVerilog | SAR controller, code register, non-destructive scan |
+
+### Drawn core
+
+`layout/lm_core.tcl` draws the three cells with the kit's device generators and explicit wires, and `make layout` writes their GDS under build/. `make merged` extracts them (signoff's Magic extraction) and merges each transistor's parallel fingers, which halves the time of the LO-driven transients. The plots below come from `make plots` (`layout/plot.py`).
+
+| Cell | Size | Plot |
+|---|---|---|
+| lm_quad | 34.2 x 10.5 um | ![lm_quad](doc/plots/lm_quad.png) |
+| lm_mirror | 53.6 x 42.1 um | ![lm_mirror](doc/plots/lm_mirror.png) |
+| lm_rfstage | 144.4 x 100.1 um | ![lm_rfstage](doc/plots/lm_rfstage.png) |
 
 ## Results
 
