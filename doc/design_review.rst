@@ -77,7 +77,7 @@ that covers it, with what that run showed on the schematic.
      - The trim code is found once at 27 C and reapplied from -40 to 85 C, while the offset bench trimmed and measured at one temperature.
      - could miss offset over temperature
      - ib_dac is flat within 0.15 % from -40 to 85 C at tt. The offset bench writes the code found back through the scan port, under pd with the LO stopped, in runs of its own at -40 C and 1.62 V and at 85 C and 1.98 V.
-     - Row trim_temperature over the 20 seeds at tt on the extracted core: worst offset after write-back +16.8 mV (seed 16, -40 C and 1.62 V), code written equal to code found in every pass. The untrimmed offset is +20 to +58 mV, so two seeds trim to code 31, the end of the DAC (listed as offset_systematic).
+     - Row trim_temperature over the 20 seeds at tt on the extracted core: offset after write-back -18.9 to +16.8 mV, worst in seed 18, code written equal to code found in every pass. The untrimmed offset is +20 to +58 mV, so two seeds trim to code 31, the end of the DAC (listed as offset_systematic).
    * - T1
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die

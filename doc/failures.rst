@@ -27,8 +27,8 @@ Input stage, quad and mirror
 * **S11 at ss_cold.** With M1 to M4 at 22 fingers of 5 um and an 8 pF coupling
   capacitor, s11 read -8.3 dB at ss_cold: 0.5 to 0.6 pF at the input node and a
   parallel input resistance near 94 ohm, because the branch current falls there. The
-  devices went to 18 fingers and the coupling capacitor to 20 pF. s11 now reads
-  -11.1 dB at ss_cold.
+  devices went to 18 fingers and the coupling capacitor to 20 pF, and s11 read
+  -11.1 dB at ss_cold in the first cut.
 * **M3 in triode with the quad static.** Lowering vlo_cm by 0.15 V to give the quad
   more Vds with the LO running left the quad tails at 0.73 V in the static state at
   ss_cold, 40 mV above the input node, so M3 fell into triode and s11 read -8.3 dB.

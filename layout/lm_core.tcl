@@ -551,29 +551,17 @@ proc lm_rfstage_vwire {layer x y1 y2} {
     core_paint $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-proc lm_rfstage_via1 {x y} {
-    core_paint m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    core_paint m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    core_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Square via of cut layer cut between metals lower and upper, metal half-width m, cut half-width c
+proc lm_rfstage_via {lower cut upper m c x y} {
+    core_paint $lower [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    core_paint $upper [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    core_paint $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
 }
 
-proc lm_rfstage_via2 {x y} {
-    core_paint m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    core_paint m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    core_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc lm_rfstage_via3 {x y} {
-    core_paint m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    core_paint m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    core_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc lm_rfstage_via4 {x y} {
-    core_paint m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    core_paint m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    core_paint via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
+proc lm_rfstage_via1 {x y} { lm_rfstage_via m1 via1 m2 0.16 0.13 $x $y }
+proc lm_rfstage_via2 {x y} { lm_rfstage_via m2 via2 m3 0.2 0.14 $x $y }
+proc lm_rfstage_via3 {x y} { lm_rfstage_via m3 via3 m4 0.25 0.16 $x $y }
+proc lm_rfstage_via4 {x y} { lm_rfstage_via m4 via4 m5 0.8 0.59 $x $y }
 
 # mcon on a generator's guard ring (li), with its metal1
 proc lm_rfstage_ringcon {x y} {

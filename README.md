@@ -70,56 +70,49 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the configuration as committed with this table, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF OPEN: every transistor row is met, the planted Miller fault is caught, and what stays open is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.78 dB | tt | | met, schematic |
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 16.57 dB | ss_cold | 16.57 to 18.09 dB | met, schematic |
-| Conversion gain at 5 MHz IF (conv) | at least 6 dB | 16.54 dB | ss_cold | 16.54 to 18.08 dB | met, schematic |
-| IF -3 dB bandwidth (ifbw) | at least 20 MHz | 25.0 MHz | ss_cold | 25.0 to 76.4 MHz | met, schematic |
-| Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -11.07 dB | ss_cold | -14.67 to -11.07 dB | met, schematic |
-| Gain within 1 dB of final after enable (wake) | at most 2 us | 0.36 us | ss_cold | 0.16 to 0.36 us | met, schematic |
-| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -4.53 mV | tt, seed 4 | -4.53 to +2.53 mV | met, schematic |
-| IF offset before trim, 20 fixed seeds (offset) | printed | +25.6 mV | tt | -13.4 to +25.6 mV | printed |
-| Supply current, enabled (conv) | at most 8 mA at tt | 2.57 mA | tt | | met, schematic |
-| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.076 uA | ff_hot | | met, schematic |
-| TIA loop phase margin (tia_loop) | at least 45 deg | 77.9 deg | ff_hot | 77.9 to 95.7 deg | met, schematic |
-| Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.24 us | ss_cold | 0.21 to 0.24 us | met, schematic |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.56 dB | tt | | met, extracted core |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.12 dB | ss_cold | 17.12 to 17.67 dB | met, extracted core |
+| Conversion gain at 5 MHz IF (conv) | at least 6 dB | 16.99 dB | ss_cold | 16.99 to 17.68 dB | met, extracted core |
+| IF -3 dB bandwidth (ifbw) | at least 20 MHz | 23.2 MHz | ss_cold | 23.2 to 71.9 MHz | met, extracted core |
+| Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.88 dB | ss_cold | -12.16 to -10.88 dB | met, extracted core |
+| Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -11.09 dB | ss_cold | | met, extracted core |
+| Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.19 to 0.46 us | met, extracted core |
+| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | +5.66 mV | tt, seed 4 | -4.42 to +5.66 mV | met, extracted core |
+| IF offset before trim, 20 fixed seeds (offset) | printed | +57.9 mV | tt | +20.2 to +57.9 mV | printed |
+| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | -18.9 mV | tt, seed 18 | -18.9 to +16.8 mV | met, extracted core |
+| OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | -0.64 mV | ss_cold | -0.64 to -0.06 mV | met, extracted core |
+| Supply current, enabled (conv) | at most 8 mA at tt | 3.27 mA | tt | | met, extracted core |
+| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
+| TIA loop phase margin (tia_loop) | at least 45 deg | 77.3 deg | ff_hot | 77.3 to 95.6 deg | met, extracted mirror |
+| Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.26 to 0.29 us | met, schematic (lm_bias alone) |
 | Model against transistors, gain (model) | within +-1 dB | | | | not built, pending |
 | Trim logic bench, reset test and flow (logic, flow) | see the locked rows | | | | not built, pending |
-| IIP3, two-tone at tt (iip3, stretch) | at least -10 dBm | -2.3 dBm | tt | | met, schematic |
-| DSB noise figure, estimate from .noise (noise, stretch) | at most 15 dB | 18.8 dB | tt | | missed, schematic |
+| IIP3, two-tone at tt (iip3, stretch) | at least -10 dBm | -2.9 dBm | tt | | met, extracted core |
+| DSB noise figure, estimate from .noise (noise, stretch) | at most 15 dB | 18.2 dB | tt | | missed, extracted core |
 
-Project rows from the design review, all met on the schematic at every corner they name:
-quad tail balance 0.999 to 1.001 (conv), gain with the LO at 0 dBm 16.29 dB at ss_cold
-(conv), scan read-out errors 0 (top), comparator kickback -0.24 to -0.98 mV (comp), trim
-DAC step error under 0.004 LSB (trimdac), and trim loop residual -1.16 to -0.72 mV with
-+23 mV injected (trim_loop).
+Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 16.88 dB at ss_cold (conv), comparator kickback -0.24 to -0.98 mV (comp), trim DAC step error under 0.004 LSB (trimdac), trim loop residual -1.16 to -0.72 mV with +23 mV injected (trim_loop), and code written back equal to the code found in all 40 write-backs (offset). `signoff/margins.toml` holds the rows that read device currents, on the schematic because the extracted devices are renumbered: quad tail ratio 1.000 at every corner, and each tail within 0.90 to 1.16 of its value without mismatch over the 20 seeds (review case R5).
 
-Every figure above comes from the schematic (no layout is drawn yet), in the
-`signoff run signoff/launchmix.toml` that `.ci/run` made on a clean clone of the
-configuration as committed with this table. That run ended SIGNOFF OPEN: every
-transistor row is met, the planted Miller fault is caught, and what stays open is listed
-in `signoff/pending`.
+Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so two seeds trim to code 31 and the worst write-back reads -18.9 mV, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times below are the wall time of one run at tt (pdown
-at ff_hot), taken from its log inside `.ci/run` on a clean clone with 8 cores, where the
-sign-off command ran up to eight such runs at once.
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the signoff run above on 8 cores, where the sign-off command ran up to eight runs at once.
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| top | 1.5 us transient, trim, scan-out, mixing | 238 s | 3 corners |
-| offset | 1.3 us transient, trim, scan-out | 209 s | 20 seeds at tt |
-| wake | 1.4 us transient from enable | 126 s | 3 corners |
-| conv | 0.8 us transient | 72 s | 3 corners, one more at 0 dBm LO |
-| ifbw | 0.8 us transient, five tones | 72 s | 3 corners |
-| iip3 | 0.8 us transient, two tones | 73 s | tt |
-| noise | 0.8 us transient and two .noise runs | 75 s | tt |
-| comp | comparator ramps | 63 s | 3 corners |
-| trim_loop | search around a stand-in IF path | 12 s | 3 corners |
-| startup | start-up transients | 5 s | 3 corners |
-| pdown | two 1 us transients, LO stopped | 3 s | ff_hot |
-| s11, tia_loop, trimdac | AC and DC | 1 s or less | 3 corners, tia_loop again under the planted fault |
+| offset | search 1.08 us, then two write-backs of 1.27 us, all at 40 ps | 209 s + 229 s + 221 s | 20 seeds at tt |
+| top | 1.5 us transient, trim, scan-out, mixing | 265 s | 3 corners |
+| wake | 1.4 us transient from enable | 135 s | 3 corners |
+| conv | 0.8 us transient | 75 s | 3 corners, one more at 0 dBm LO |
+| ifbw | 0.8 us transient, five tones | 77 s | 3 corners |
+| iip3 | 0.8 us transient, two tones | 76 s | tt |
+| noise | 0.8 us transient and two .noise runs | 80 s | tt |
+| comp | comparator ramps | 60 s | 3 corners |
+| trim_loop | search around a stand-in IF path | 14 s | 3 corners |
+| startup, pdown, s11, tia_loop, trimdac | transients, AC and DC | 5 s or less | 3 corners (pdown at ff_hot), tia_loop again under the planted fault |
 
-The whole `.ci/run` took 14.3, 17.1 and 18.1 minutes of wall time (105, 125 and 131 CPU minutes) in three runs on clean clones with 8 cores, with the same figures each time.
+The signoff run of signoff/launchmix.toml took 35.5 minutes of wall time and 244 CPU minutes, about 220 of them in the offset bench. @CI@
