@@ -52,7 +52,7 @@ that covers it, with what that run showed on the schematic.
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
      - vlo_cm from a feedback-free replica (mirror diode, 0.15 V drop, quad switch as a diode) that saturates near vdda. No mirror level shift.
-     - The first cut's crossing runs gave at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V, with the quad's Vds at the LO crossing as low as 0.026 V (sf_cold). That Vds proxy is replaced by the plan's criterion: the gain at 0 dBm of LO within 1 dB of its value at +3 dBm at every crossing corner (row gain_lo_drive in benches/crossings.toml, make crossings). Run so far at sf_cold only, before the drawn core: 16.81 dB at +3 dBm and 16.68 dB at 0 dBm. The other corners after the changes are not run yet and are listed (crossings_after_core).
+     - The first cut's crossing runs gave at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V, with the quad's Vds at the LO crossing as low as 0.026 V (sf_cold). That Vds proxy is replaced by the plan's criterion: the gain at 0 dBm of LO within 1 dB of its value at +3 dBm at every crossing corner (row gain_lo_drive in benches/crossings.toml, make crossings). With the drawn core extracted, over the ten crossing corners: the largest drop from +3 to 0 dBm is 0.18 dB (ff_hot_lowv), and at five corners 0 dBm gives more gain; conv at least 16.41 dB, s11 -10.88 dB worst, TIA phase margin at least 76.2 deg, start-up at most 0.30 us (doc/records/crossings.md).
    * - R8
      - With vddd off, pd read 0 and the macro turned on: about 3.7 mA at ff_hot.
      - misses powerdown_current
@@ -112,4 +112,4 @@ signoff/launchmix.toml`` of the configuration as committed with this table, with
 drawn core extracted (SIGNOFF OPEN, every transistor row met, the open items those of
 ``signoff/pending``), and the drawn-core checks from ``signoff run signoff/core.toml``
 (SIGNOFF PASS). Figures marked as taken while designing come from ``signoff sim`` runs
-of single benches. The first cut's crossing figures come from ``make crossings``.
+of single benches. The crossing figures come from the benches of ``make crossings`` run once outside CI on the drawn core, recorded in ``doc/records/crossings.md``.
