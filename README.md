@@ -117,4 +117,4 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 
 The signoff run of signoff/launchmix.toml took 35.5 minutes of wall time and 244 CPU minutes, about 220 of them in the offset bench. That is over the 30 minute aim on 8 cores; the offset bench's 20 seeds, each trimmed and written back twice, are most of it.
 
-The benches of `make crossings` were run once on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every row holds there, and the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm.
+The benches of `make crossings` were run once on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, and the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm.
