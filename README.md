@@ -115,6 +115,6 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 | trim_loop | search around a stand-in IF path | 14 s | 3 corners |
 | startup, pdown, s11, tia_loop, trimdac | transients, AC and DC | 5 s or less | 3 corners (pdown at ff_hot), tia_loop again under the planted fault |
 
-The signoff run of signoff/launchmix.toml took 35.5 minutes of wall time and 244 CPU minutes, about 220 of them in the offset bench. That is over the 30 minute aim on 8 cores; the offset bench's 20 seeds, each trimmed and written back twice, are most of it.
+The signoff run of signoff/launchmix.toml took 35.5 minutes of wall time and 244 CPU minutes, about 220 of them in the offset bench. The whole `.ci/run` on a clean clone with an empty HOME took 42.2 minutes of wall time and 254 CPU minutes on 8 cores, with the same figures. That is over the 30 minute aim; the offset bench's 20 seeds, each trimmed and written back twice, are most of it.
 
 The benches of `make crossings` were run once on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, and the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm.
