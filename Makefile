@@ -105,9 +105,10 @@ crossings: all
 # Each of the 20 seeds trimmed at 27 C and 1.8 V, its code written back at 27 C and 1.8 V
 # and at all four temperature and supply ends. Run by hand; the table goes to doc/records.
 .PHONY: trim-ends
+JOBS ?= 8
 
 trim-ends: all
 	@mkdir -p doc/records
-	signoff sim benches/trim_ends.toml offset --corner tt --samples 20 --out $(BUILD)/work_trim_ends \
+	signoff sim benches/trim_ends.toml offset --corner tt --samples 20 -j $(JOBS) --out $(BUILD)/work_trim_ends \
 	  >$(BUILD)/work_trim_ends.log 2>&1; status=$$?; cat $(BUILD)/work_trim_ends.log; \
 	  cp $(BUILD)/work_trim_ends/spec/table.md doc/records/trim_ends.md && exit $$status

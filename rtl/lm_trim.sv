@@ -20,32 +20,42 @@ module lm_trim (
 
   localparam logic [4:0] MID_SCALE = 5'b10000;
 
-  logic [4:0] trial;       // one-hot bit under test
-  logic       strobe;      // comp_clk before the pd gate
+  logic [4:0] trial;        // one-hot bit under test
+  logic [4:0] code_before;  // code held when the search began
+  logic       strobe;       // comp_clk before the pd gate
   logic       busy;
   logic       start_last;
   logic [4:0] shift;
   logic       scan_last;
 
-  wire run        = ~pd;
   wire start_edge = start & ~start_last;
   wire scan_store = ~scan_en & scan_last & scan_load;
+  wire launch     = start_edge & ~busy & ~pd & ~scan_store;
+  wire decide     = busy & strobe & ~pd & ~scan_store;
+
+  // pd ends a search and restores the code held before it, so a later wake-up
+  // applies a valid code. A scan write also ends it, and its code is kept.
+  wire abandon = busy & (pd | scan_store);
+
+  // comp_out high: if_out is still above vref, so the bit stays
+  wire keep = comp_out;
 
   // CODE REGISTER
+  // The register is in the vddd domain, so it keeps its code through pd and a
+  // scan write also works while the analog part is powered down.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code <= MID_SCALE;
-    end else begin
-      // The code register is in the vddd domain, so a scan write also works
-      // while the analog part is powered down, as at every wake-up.
-      if (scan_store) begin
-        code <= shift;
-      end else if (run && busy && strobe) begin
-        // comp_out high: if_out is still above vref, so the bit stays
-        code <= (comp_out ? code : code & ~trial) | (trial >> 1);
-      end else if (run && !busy && start_edge) begin
-        code <= MID_SCALE;
-      end
+      code        <= MID_SCALE;
+      code_before <= MID_SCALE;
+    end else if (scan_store) begin
+      code <= shift;
+    end else if (abandon) begin
+      code <= code_before;
+    end else if (decide) begin
+      code <= (keep ? code : code & ~trial) | (trial >> 1);
+    end else if (launch) begin
+      code_before <= code;
+      code        <= MID_SCALE;
     end
   end
 
@@ -58,34 +68,37 @@ module lm_trim (
       trial      <= '0;
       strobe     <= 1'b0;
       busy       <= 1'b0;
-      half       <= 1'b0;
       done       <= 1'b0;
       start_last <= 1'b0;
-    end else if (run) begin
+    end else begin
       start_last <= start;
 
-      if (busy) begin
+      if (abandon) begin
+        trial  <= '0;
+        strobe <= 1'b0;
+        busy   <= 1'b0;
+        done   <= 1'b0;
+      end else if (busy) begin
         strobe <= ~strobe;
         if (strobe) begin
           trial <= trial >> 1;
           if (trial[0]) begin
             busy <= 1'b0;
-            half <= 1'b0;
             done <= 1'b1;
           end
         end
-      end else if (start_edge) begin
+      end else if (launch) begin
         trial  <= MID_SCALE;
         strobe <= 1'b0;
         busy   <= 1'b1;
-        half   <= 1'b1;
         done   <= 1'b0;
       end
     end
   end
 
-  // pd takes comp_clk low at once, without waiting for a clock edge
-  assign comp_clk = strobe & run;
+  // pd takes half and comp_clk low at once, without waiting for a clock edge
+  assign half     = busy & ~pd;
+  assign comp_clk = strobe & ~pd;
 
   // SCAN
   // The first scan clock captures the code, later ones shift it out MSB
