@@ -61,9 +61,20 @@ plots: layout
 pytest:
 	PYTHONPATH=python python3 -m pytest -q tests
 
+# The configurations run side by side, so the short ones fill the cores that the long
+# one leaves idle; each log is printed whole once all have ended.
 signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config >$(BUILD)/logs/$$name.log 2>&1; echo $$? >$(BUILD)/logs/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
