@@ -28,13 +28,14 @@ meas tran m4_vds_min min m4_vds from=600n to=800n
 meas tran quad_p_cross find quad_vds_p when v(xtop.lo_p_g)=v(xtop.lo_n_g) cross=last
 meas tran quad_n_cross find quad_vds_n when v(xtop.lo_p_g)=v(xtop.lo_n_g) cross=last
 meas tran ifn_avg avg v(xtop.ifn) from=600n to=800n
+meas tran if_dc_v avg v(if_out) from=600n to=800n
 let lo_diff = v(xtop.lo_p_g) - v(xtop.lo_n_g)
 meas tran lo_pp pp lo_diff from=600n to=800n
 let lo_gate_peak_v = lo_pp/4
 let quad_vds_cross_v = min(quad_p_cross, quad_n_cross)
 meas tran vdda_avg avg v(vdda) from=600n to=800n
 let mirror_vsd_v = vdda_avg - ifn_avg
-print lo_gate_peak_v idd_ma m3_vds_min m4_vds_min quad_vds_cross_v mirror_vsd_v
+print lo_gate_peak_v if_dc_v idd_ma m3_vds_min m4_vds_min quad_vds_cross_v mirror_vsd_v
 
 linearize v(if_out)
 wrdata conv.txt v(if_out)

@@ -23,6 +23,11 @@ meas ac cin_2g45_ff find cin_ff at=2.45g
 meas ac cin_2g55_ff find cin_ff at=2.55g
 meas ac rin_2g45_ohm find rin_ohm at=2.45g
 
+* CURVE FOR THE DATASHEET
+ac lin 46 2.0g 2.9g
+let s11_wide_db = db(2*v(rf_in) - 1)
+wrdata s11.txt s11_wide_db
+
 * WITHOUT THE WELL JUNCTIONS
 * lm_core's p-well difference removed, as the extracted core would be without it
 alterparam well_junction=0

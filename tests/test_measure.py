@@ -134,6 +134,17 @@ def test_iip3_of_a_cubic_stage(tmp_path, capsys):
     assert float(printed["iip3_dbm"]) == pytest.approx(expected, abs=0.2)
 
 
+def test_iip2_of_a_square_law_stage(tmp_path, capsys):
+    time = np.arange(int(round(400e-9 / STEP)) + 1) * STEP
+    a = 0.01
+    x = a * (np.sin(2 * np.pi * 25e6 * time) + np.sin(2 * np.pi * 35e6 * time))
+    y = x + 2.0 * x ** 2  # difference tone 2 a^2, so IIP2 sits 20 log10(1 / (2 a)) above the input
+    write(tmp_path / "iip3.txt", time, y)
+    assert post.main(["--dir", str(tmp_path), "iip3", "iip3.txt", "--freqs", "25e6", "35e6", "--input-dbm", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["iip2_dbm"]) == pytest.approx(20 * math.log10(1 / (2.0 * a)), abs=0.1)
+
+
 def test_missing_file_fails(tmp_path, capsys):
     assert post.main(["--dir", str(tmp_path), "gain", "absent.txt", "--freq", "5e6"]) == 1
     assert "no such waveform" in capsys.readouterr().err

@@ -69,6 +69,14 @@ def intercept(args):
     print(f"{args.name}_im3_dbc = {-gap_db:.4f}")
     print(f"{args.name} = {args.input_dbm + gap_db / 2:.4f}")
 
+    # second order from the difference tone, which lands inside the IF band
+    difference = measure.tone_amplitude(data["time"], data["out"], high - low, start, WINDOW_S)
+    if difference <= 0:
+        raise measure.MeasurementError("no second-order product found")
+    gap2_db = 20 * math.log10(np.mean(tones) / difference)
+    print(f"im2_dbc = {-gap2_db:.4f}")
+    print(f"iip2_dbm = {args.input_dbm + gap2_db:.4f}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="launchmix.post")
