@@ -123,3 +123,11 @@ trim-ends: all
 	signoff sim benches/trim_ends.toml offset --corner tt --samples 20 -j $(JOBS) --out $(BUILD)/work_trim_ends \
 	  >$(BUILD)/work_trim_ends.log 2>&1; status=$$?; cat $(BUILD)/work_trim_ends.log; \
 	  cp $(BUILD)/work_trim_ends/spec/table.md doc/records/trim_ends.md && exit $$status
+
+# TRIM RESIDUAL ON THE MODEL
+# The untrimmed offset swept over two DAC steps in 0.2 mV increments, each searched by
+# lm_trim around lm_model (review case R4). Run by hand; the table goes to doc/records.
+.PHONY: trim-residual
+
+trim-residual:
+	PYTHONPATH=python python3 -m launchmix.residual_sweep --dir $(BUILD)/work_residual --record doc/records/trim_residual.md

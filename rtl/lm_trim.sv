@@ -35,6 +35,8 @@ module lm_trim (
 
   // pd ends a search and restores the code held before it, so a later wake-up
   // applies a valid code. A scan write also ends it, and its code is kept.
+  // pd is sampled without a synchroniser, like start and the scan pins, so it
+  // must meet setup and hold at clk. Only half and comp_clk use it directly.
   wire abandon = busy & (pd | scan_store);
 
   // comp_out high: if_out is still above vref, so the bit stays
