@@ -131,3 +131,22 @@ trim-ends: all
 
 trim-residual:
 	PYTHONPATH=python python3 -m launchmix.residual_sweep --dir $(BUILD)/work_residual --record doc/records/trim_residual.md
+
+# MODEL RECORDS
+# Power sweep and LO drive on lm_model, with the parameters the model bench extracts at
+# tt, ss_cold and ff_hot, against conv on the extracted core at some of the same points.
+# Run by hand; a failing point is kept in the record.
+RECORDS := $(BUILD)/work_records
+MODEL_LOGS = $(foreach corner,tt ss_cold ff_hot,$(RECORDS)/model/spec/model/$(corner)/command.log)
+.PHONY: records
+
+records: all
+	signoff sim signoff/launchmix.toml model --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(RECORDS)/model
+	-signoff sim signoff/launchmix.toml conv --corner tt,ss_cold,ff_hot --at prf_dbm=-40,-30,-25,-20,-15,-10 \
+	  -j $(JOBS) --out $(RECORDS)/power
+	-signoff sim signoff/launchmix.toml conv --corner tt,ss_cold,ff_hot --at plo_dbm=3,0,-3,-6,-9,-12 \
+	  -j $(JOBS) --out $(RECORDS)/lo
+	PYTHONPATH=python python3 -m launchmix.model_records power --model $(MODEL_LOGS) \
+	  --conv $(RECORDS)/power/spec/values.csv --work $(RECORDS)/power_model >doc/records/power_sweep.md
+	PYTHONPATH=python python3 -m launchmix.model_records lo-drive --model $(MODEL_LOGS) \
+	  --conv $(RECORDS)/lo/spec/values.csv --work $(RECORDS)/lo_model >doc/records/lo_drive.md

@@ -1,0 +1,174 @@
+import argparse
+import csv
+import sys
+import tempfile
+from pathlib import Path
+
+from . import measure, model_bench
+from .trim_bench import VALUE, BenchError
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+POWER_DBM = tuple(range(-40, -9))
+LO_DBM = (3, 2, 1, 0, -1, -3, -5, -7, -9, -11, -13, -15, -17, -19, -21)
+MODEL_RUN_S = 500e-9
+
+
+class RecordError(ValueError):
+    """A log or values file that can't give the record what it needs."""
+
+
+def model_figures(path):
+    """{name: value} of everything a model bench run printed, from its command.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such model bench log")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in (*model_bench.MODEL_PARAMETERS, "lo_pin_amplitude_v", "vdda_v") if name not in figures]
+    if missing:
+        raise RecordError(f"{path}: prints no {', '.join(missing)}")
+    return figures
+
+
+def conv_gains(paths, condition):
+    """{corner: {level: gain_db}} from the 'gain' rows of signoff values files at condition=level."""
+    table = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise RecordError(f"{path}: no such values file")
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                if record.get("row") not in ("gain", "gain_lo_0dbm"):
+                    continue
+                parts = record["where"].split()
+                if len(parts) != 2 or not parts[1].startswith(f"{condition}="):
+                    continue
+                table.setdefault(parts[0], {})[float(parts[1].split("=")[1])] = float(record["value"])
+    return table
+
+
+def compression_point(levels, gains, drop_db=1.0):
+    """Input level where the gain first falls drop_db below its value at the lowest level, or None."""
+    target = gains[0] - drop_db
+    for index in range(1, len(gains)):
+        if gains[index] <= target:
+            share = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+            return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return None
+
+
+def model_gain_db(folder, figures, rf_amplitude, lo_amplitude):
+    parameters = {name: figures[name] for name in model_bench.MODEL_PARAMETERS}
+    data = model_bench.run_model(folder, parameters, figures["vdda_v"], rf_amplitude, lo_amplitude, run_s=MODEL_RUN_S)
+    return measure.gain_db(model_bench.last_window_amplitude(data))
+
+
+def text_level(value, unit="dB"):
+    return "none in the sweep" if value is None else f"{value:.1f} {unit}m"
+
+
+# POWER SWEEP
+
+def power_sweep(logs, values, work):
+    corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
+    transistor = conv_gains(values, "prf_dbm")
+    lines = ["# Power sweep", ""]
+    lines += [
+        "We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the",
+        "conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the",
+        "model bench extracted at each corner; the transistor rows come from benches/conv.sp on the",
+        "extracted core at the same corner. Both were made by `make records` (model_records power).",
+        "",
+    ]
+    summary = []
+    for corner, figures in corners.items():
+        levels, gains = [], []
+        for dbm in POWER_DBM:
+            rf = measure.RF_REFERENCE_V * 10 ** ((dbm + 40) / 20)
+            levels.append(dbm)
+            gains.append(model_gain_db(work / f"power_{corner}", figures, rf, figures["lo_pin_amplitude_v"]))
+        points = transistor.get(corner, {})
+        lines += [f"## {corner}", "", "| RF input | Model gain | Transistor gain | Model minus transistors |", "|---|---|---|---|"]
+        for dbm, gain in zip(levels, gains):
+            if dbm in points:
+                lines.append(f"| {dbm} dBm | {gain:.2f} dB | {points[dbm]:.2f} dB | {gain - points[dbm]:+.2f} dB |")
+            elif dbm % 5 == 0:
+                lines.append(f"| {dbm} dBm | {gain:.2f} dB | not run | |")
+        missing = [dbm for dbm in sorted(points) if dbm not in levels]
+        if missing:
+            lines.append(f"| transistor points outside the model sweep: {', '.join(map(str, missing))} | | | |")
+        lines.append("")
+        model_p1 = compression_point(levels, gains)
+        ordered = sorted(points)
+        transistor_p1 = compression_point(ordered, [points[level] for level in ordered]) if len(ordered) > 1 else None
+        summary.append((corner, model_p1, transistor_p1, figures["tail_a"], figures["out_headroom_v"]))
+    lines += ["## Input 1 dB compression", "", "| Corner | Model | Transistors | Fitted quad side current | Output headroom to vdda |",
+              "|---|---|---|---|---|"]
+    for corner, model_p1, transistor_p1, tail_a, headroom in summary:
+        lines.append(f"| {corner} | {text_level(model_p1)} | {text_level(transistor_p1)} | {tail_a * 1e3:.2f} mA | {headroom:.3f} V |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+# LO DRIVE
+
+def lo_drive(logs, values, work):
+    corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
+    transistor = conv_gains(values, "plo_dbm")
+    lines = ["# Gain against LO drive", ""]
+    lines += [
+        "We stepped the LO from +3 dBm down until the quad stops switching, with the RF input at",
+        "-40 dBm, on lm_model with the parameters that the model bench extracted at each corner. The",
+        "gate amplitude scales with the LO source, as the balun and lm_loin are linear. The transistor",
+        "points come from benches/conv.sp on the extracted core. All were made by `make records`",
+        "(model_records lo-drive).",
+        "",
+    ]
+    summary = []
+    for corner, figures in corners.items():
+        gains, gates = [], []
+        for dbm in LO_DBM:
+            scale = 10 ** ((dbm - model_bench.LO_DBM) / 20)
+            gates.append(scale * figures["lo_pin_amplitude_v"] * figures["lo_gate_gain"] / 2)
+            gains.append(model_gain_db(work / f"lo_{corner}", figures, measure.RF_REFERENCE_V, scale * figures["lo_pin_amplitude_v"]))
+        points = transistor.get(corner, {})
+        lines += [f"## {corner}", "", "| LO drive | Gate peak | Model gain | Transistor gain |", "|---|---|---|---|"]
+        for dbm, gate, gain in zip(LO_DBM, gates, gains):
+            measured = f"{points[dbm]:.2f} dB" if dbm in points else ""
+            lines.append(f"| {dbm:+d} dBm | {gate:.3f} V | {gain:.2f} dB | {measured} |")
+        lines.append("")
+        one = compression_point([-level for level in LO_DBM], gains, 1.0)
+        three = compression_point([-level for level in LO_DBM], gains, 3.0)
+        summary.append((corner, None if one is None else -one, None if three is None else -three))
+    lines += ["## Drive where the gain falls", "", "| Corner | 1 dB under +3 dBm | 3 dB under +3 dBm |", "|---|---|---|"]
+    for corner, one, three in summary:
+        lines.append(f"| {corner} | {text_level(one)} | {text_level(three)} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="launchmix.model_records")
+    parser.add_argument("record", choices=["power", "lo-drive"])
+    parser.add_argument("--model", nargs=3, required=True, metavar="LOG",
+                        help="command.log of the model bench at tt, ss_cold and ff_hot, in that order")
+    parser.add_argument("--conv", nargs="*", default=[], metavar="CSV", help="values.csv of the conv runs")
+    parser.add_argument("--work", help="folder for the model runs (default: a temporary one)")
+    args = parser.parse_args(argv)
+    try:
+        with tempfile.TemporaryDirectory() as scratch:
+            work = Path(args.work or scratch)
+            maker = power_sweep if args.record == "power" else lo_drive
+            print(maker(args.model, args.conv, work))
+    except (RecordError, BenchError, measure.MeasurementError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

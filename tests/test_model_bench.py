@@ -1,0 +1,147 @@
+import math
+
+import numpy as np
+import pytest
+
+from launchmix import model_bench
+from launchmix.trim_bench import BenchError
+
+
+def steering_log(gate, current):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    lines += [f"commutation {v:g} {c.real:.9g} {c.imag:.9g}" for v, c in zip(gate, current)]
+    return "\n".join(lines) + "\n"
+
+
+# COMMUTATION
+
+def test_commutation_lines_parse_in_gate_order():
+    gate = np.array([0.2, -0.2, 0.0, 0.1, -0.1, 0.4, -0.4, 0.3, -0.3])
+    current = 0.01 * np.tanh(gate / 0.1) * (1 + 0.5j)
+    parsed_gate, parsed_current = model_bench.parse_commutation(steering_log(gate, current))
+    assert list(parsed_gate) == sorted(gate)
+    assert parsed_current[0] == pytest.approx(0.01 * math.tanh(-4) * (1 + 0.5j), rel=1e-6)
+
+
+def test_a_short_commutation_sweep_fails():
+    with pytest.raises(BenchError):
+        model_bench.parse_commutation(steering_log([0.0, 0.1], [0j, 1j]))
+
+
+def test_a_square_steering_converts_by_four_over_pi():
+    gate = np.linspace(-0.8, 0.8, 1601)
+    fundamental = model_bench.lo_fundamental(gate, np.sign(gate) + 0j, 0.8)
+    assert abs(fundamental) == pytest.approx(4 / math.pi, rel=2e-3)
+
+
+def test_commutation_fit_recovers_a_rotated_tanh_with_a_rise():
+    gate = np.linspace(-0.8, 0.8, 33)
+    current = 0.015 * (np.tanh(gate / 0.12) + 0.2 * gate) * np.exp(0.7j)
+    switch_v, tanh_gain, rise, reference, fundamental = model_bench.fit_commutation(gate, current, 0.77)
+    scale = 0.015 * (math.tanh(0.8 / 0.12) + 0.2 * 0.8)
+    assert switch_v == pytest.approx(0.12, rel=0.02)
+    assert tanh_gain * scale == pytest.approx(0.015, rel=0.01)
+    assert rise * scale == pytest.approx(0.2 * 0.015, rel=0.02)
+    assert reference == pytest.approx(scale, rel=1e-9)
+    fitted = reference * model_bench.shape_fundamental(0.77, switch_v, tanh_gain, rise)
+    assert fitted == pytest.approx(fundamental, rel=1e-3)
+
+
+def test_a_gate_amplitude_beyond_the_sweep_fails():
+    gate = np.linspace(-0.4, 0.4, 9)
+    with pytest.raises(BenchError):
+        model_bench.lo_fundamental(gate, gate + 0j, 0.5)
+
+
+# SIDES
+
+def test_sides_are_linear_well_below_their_current():
+    assert model_bench.side_compression_db([1e-6, 1e-5], 1e-3, 1e-4) == pytest.approx([0, 0], abs=1e-3)
+
+
+def test_a_hard_side_empties_at_twice_its_current():
+    gains = model_bench.side_compression_db([1.9e-3, 4e-3, 400e-3], 1e-3, 1e-9)
+    assert gains[0] == pytest.approx(0, abs=1e-3)
+    assert gains[1] < -0.3
+    assert gains[2] == pytest.approx(20 * math.log10(0.5), abs=0.1)
+
+
+def test_side_fit_recovers_its_own_curve():
+    amplitudes = np.geomspace(50e-6, 2e-3, 10)
+    measured = model_bench.side_compression_db(amplitudes, 300e-6, 60e-6)
+    tail_a, soft_a = model_bench.fit_sides(amplitudes, measured)
+    assert tail_a == pytest.approx(300e-6, rel=0.05)
+    fitted = model_bench.side_compression_db(amplitudes, tail_a, soft_a)
+    assert np.max(np.abs(fitted - measured)) < 0.1
+
+
+# IF PATH
+
+def test_pole_fit_recovers_two_real_poles():
+    frequencies = np.geomspace(1e6, 1e9, 61)
+    magnitudes = 900 * np.array([model_bench.pole_response(f, 50e6, 170e6) for f in frequencies])
+    pole1, pole2, level = model_bench.fit_poles(frequencies, magnitudes)
+    assert (pole1, pole2) == (pytest.approx(50e6, rel=0.01), pytest.approx(170e6, rel=0.01))
+    assert level == pytest.approx(900, rel=1e-3)
+
+
+def test_scaled_poles_meet_the_ratio_and_keep_their_own():
+    pole1, pole2 = model_bench.scale_poles(60e6, 300e6, 0.7)
+    ratio = model_bench.pole_response(40e6, pole1, pole2) / model_bench.pole_response(5e6, pole1, pole2)
+    assert ratio == pytest.approx(0.7, rel=1e-6)
+    assert pole2 / pole1 == pytest.approx(5, rel=1e-9)
+
+
+def test_bandwidth_of_one_dominant_pole_is_near_it():
+    assert model_bench.bandwidth_hz(40e6, 4e9) == pytest.approx(40e6, rel=1e-3)
+    pole = model_bench.bandwidth_hz(50e6, 50e6)
+    assert model_bench.pole_response(pole, 50e6, 50e6) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_swing_fit_finds_both_limits_and_stops_at_the_peak():
+    currents = np.linspace(-1.6e-3, 1e-3, 1301)
+    outputs = model_bench.output_limit(1.36 + 990 * currents, 1.67, 0.05, 0.02)
+    outputs = np.where(currents > 0.6e-3, outputs - 400 * (currents - 0.6e-3), outputs)
+    high, low, knee, slope, level = model_bench.fit_swing(currents, outputs)
+    assert high == pytest.approx(1.67, abs=0.01)
+    assert low == pytest.approx(0.05, abs=0.01)
+    assert knee == pytest.approx(0.02, rel=0.1)
+    assert slope == pytest.approx(990, rel=0.01)
+
+
+# WAKE-UP
+
+def test_wake_fit_recovers_dead_time_and_time_constant():
+    time = np.arange(0, 1.5e-6, 1e-9)
+    since = time - 100e-9 - 30e-9
+    values = np.where(since > 0, 1.3 * (1 - np.exp(-np.maximum(since, 0) / 50e-9)), 0.0)
+    delay, tau = model_bench.fit_wake(time, values, 100e-9)
+    assert delay == pytest.approx(30e-9, abs=2e-9)
+    assert tau == pytest.approx(50e-9, rel=0.05)
+
+
+def test_a_waveform_still_moving_at_the_end_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(BenchError):
+        model_bench.fit_wake(time, time * 1e6, 100e-9)
+
+
+# MODEL RUN
+
+def test_testbench_drives_the_stated_amplitudes():
+    text = model_bench.testbench(1.62, 3.162e-3, 0.81)
+    assert "vdda = 1.62;" in text and "3.162e-03 * $sin" in text.replace("0.003162", "3.162e-03")
+    assert "0.5 * 0.81 * $sin" in text and "lm_model dut" in text
+
+
+def test_testbench_refuses_a_sample_interval_off_the_step():
+    with pytest.raises(BenchError):
+        model_bench.testbench(1.8, 3.162e-3, 0.8, step_s=5e-12, sample_s=52e-12)
+
+
+def test_plusargs_carry_every_parameter_by_name():
+    assert model_bench.plusargs({"offset_v": 0.023, "step_s": 1e-9}) == ["+offset_v=2.300000000e-02", "+step_s=1.000000000e-09"]
+
+
+def test_source_amplitude_of_minus_40_dbm_is_twice_the_reference():
+    assert model_bench.source_amplitude(-40) / 2 == pytest.approx(3.162e-3, rel=1e-3)
