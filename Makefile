@@ -150,3 +150,13 @@ records: all
 	  --conv $(RECORDS)/power/spec/values.csv --work $(RECORDS)/power_model >doc/records/power_sweep.md
 	PYTHONPATH=python python3 -m launchmix.model_records lo-drive --model $(MODEL_LOGS) \
 	  --conv $(RECORDS)/lo/spec/values.csv --work $(RECORDS)/lo_model >doc/records/lo_drive.md
+
+# DATASHEET PLOTS
+# From the folder of a whole signoff run of signoff/launchmix.toml and the power-sweep
+# record; committed under doc/plots. Needs matplotlib.
+RUN ?= $(BUILD)/signoff/launchmix/spec
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	PYTHONPATH=python python3 -m launchmix.datasheet_plots $(RUN) doc/plots --record doc/records/power_sweep.md \
+	  --label "$(LABEL)"

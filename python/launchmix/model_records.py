@@ -9,8 +9,8 @@ from .trim_bench import VALUE, BenchError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 POWER_DBM = tuple(range(-40, -9))
-LO_DBM = (3, 2, 1, 0, -1, -3, -5, -7, -9, -11, -13, -15, -17, -19, -21)
-MODEL_RUN_S = 500e-9
+LO_DBM = (3, 2, 1, 0, -1, -2, -3, -4, -5, -6, -8, -10, -12, -14, -16, -18, -20, -22)
+MODEL_RUN_S = 1.0e-6
 
 
 class RecordError(ValueError):
@@ -64,7 +64,7 @@ def compression_point(levels, gains, drop_db=1.0):
 def model_gain_db(folder, figures, rf_amplitude, lo_amplitude):
     parameters = {name: figures[name] for name in model_bench.MODEL_PARAMETERS}
     data = model_bench.run_model(folder, parameters, figures["vdda_v"], rf_amplitude, lo_amplitude, run_s=MODEL_RUN_S)
-    return measure.gain_db(model_bench.last_window_amplitude(data))
+    return measure.gain_db(model_bench.last_window_amplitude(data), rf_amplitude)
 
 
 def text_level(value, unit="dB"):
@@ -91,7 +91,9 @@ def power_sweep(logs, values, work):
             rf = measure.RF_REFERENCE_V * 10 ** ((dbm + 40) / 20)
             levels.append(dbm)
             gains.append(model_gain_db(work / f"power_{corner}", figures, rf, figures["lo_pin_amplitude_v"]))
-        points = transistor.get(corner, {})
+        # conv reads the IF amplitude against the -40 dBm input, so its gain at a higher
+        # power comes out high by the difference
+        points = {dbm: gain - (dbm + 40) for dbm, gain in transistor.get(corner, {}).items()}
         lines += [f"## {corner}", "", "| RF input | Model gain | Transistor gain | Model minus transistors |", "|---|---|---|---|"]
         for dbm, gain in zip(levels, gains):
             if dbm in points:
@@ -130,19 +132,20 @@ def lo_drive(logs, values, work):
     ]
     summary = []
     for corner, figures in corners.items():
+        points = transistor.get(corner, {})
+        levels = sorted(set(LO_DBM) | {int(level) for level in points if level == int(level)}, reverse=True)
         gains, gates = [], []
-        for dbm in LO_DBM:
+        for dbm in levels:
             scale = 10 ** ((dbm - model_bench.LO_DBM) / 20)
             gates.append(scale * figures["lo_pin_amplitude_v"] * figures["lo_gate_gain"] / 2)
             gains.append(model_gain_db(work / f"lo_{corner}", figures, measure.RF_REFERENCE_V, scale * figures["lo_pin_amplitude_v"]))
-        points = transistor.get(corner, {})
         lines += [f"## {corner}", "", "| LO drive | Gate peak | Model gain | Transistor gain |", "|---|---|---|---|"]
-        for dbm, gate, gain in zip(LO_DBM, gates, gains):
+        for dbm, gate, gain in zip(levels, gates, gains):
             measured = f"{points[dbm]:.2f} dB" if dbm in points else ""
             lines.append(f"| {dbm:+d} dBm | {gate:.3f} V | {gain:.2f} dB | {measured} |")
         lines.append("")
-        one = compression_point([-level for level in LO_DBM], gains, 1.0)
-        three = compression_point([-level for level in LO_DBM], gains, 3.0)
+        one = compression_point([-level for level in levels], gains, 1.0)
+        three = compression_point([-level for level in levels], gains, 3.0)
         summary.append((corner, None if one is None else -one, None if three is None else -three))
     lines += ["## Drive where the gain falls", "", "| Corner | 1 dB under +3 dBm | 3 dB under +3 dBm |", "|---|---|---|"]
     for corner, one, three in summary:

@@ -15,7 +15,7 @@ make test       # the tests: pytest, then `signoff run` on every configuration i
 
 `make typical` takes about four minutes and `make test` about half an hour on 8 cores. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
-The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Operating conditions
 
