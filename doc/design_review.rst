@@ -27,7 +27,7 @@ that covers it, with what that run showed on the schematic.
      - Reading the code out on scan_out shifted zeros into the code register that drives the DAC.
      - misses offset on every trimmed part
      - Non-destructive scan: the first scan clock captures the code, later ones recirculate it, and only a scan with scan_load writes the code.
-     - Row scan_readout: top at every corner compares the code after the search, the scanned bits and the code after the scan. 0 differences at tt, ss_cold and ff_hot. offset scans out before it measures.
+     - Row scan_readout: top at every corner compares the code after the search, the scanned bits and the code after the scan. 0 differences at tt, ss_cold and ff_hot. offset scans out before it measures. The logic bench around lm_model reads the code out with scan_in at 0 and at 1 and checks it unchanged (logic bench, 962 checks, no failures).
    * - R3
      - M2's drain sat at the quad-tail level while M1 is a diode, so M2 carried 25 to 50 % more than M1 and the tails differed.
      - margin at tt, gain at ss_cold
@@ -37,7 +37,7 @@ that covers it, with what that run showed on the schematic.
      - A successive-approximation search ends between zero and one step from the target: 18.2 mV of residual budget against 20 mV.
      - margin
      - A half unit steered from ifp to ifn during the search and back at done, so the search rounds.
-     - offset over 20 seeds at tt: -4.5 to +2.5 mV after trim (untrimmed -13.4 to +25.6 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. The sweep in 0.2 mV steps on the model waits for lm_model.
+     - offset over 20 seeds at tt: -4.5 to +2.5 mV after trim (untrimmed -13.4 to +25.6 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. `make trim-residual` sweeps the model's untrimmed offset over two steps in 0.2 mV increments with lm_trim in the loop: 47 of 47 points within half a step (2.29 mV), largest +2.22 mV (doc/records/trim_residual.md).
    * - R5
      - The bleed copied a reference current while the branch current is set by a voltage, so one quad side fell to 0.13 mA at ss_cold.
      - margin in CI, yield in silicon
@@ -47,7 +47,7 @@ that covers it, with what that run showed on the schematic.
      - +3 dBm into a 100 ohm balanced termination gave 0.32 V per gate, and 0 dBm gave 0.21 V.
      - margin (datasheet drive)
      - 200 ohm differential termination, which the balun transforms to.
-     - conv prints the gate amplitude. Row gain_lo_0dbm: at ss_cold, 0.294 V per gate and 16.29 dB at 0 dBm against 0.415 V and 16.54 dB at +3 dBm.
+     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core: 16.88 dB at ss_cold with 0 dBm of LO, against 16.99 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The model follows it within 0.3 dB at +3 dBm but falls faster with drive (3.2 dB under the transistors at -6 dBm at ss_cold), so the model's commutation fit holds near the stated drive only.
    * - R7
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
@@ -57,7 +57,7 @@ that covers it, with what that run showed on the schematic.
      - With vddd off, pd read 0 and the macro turned on: about 3.7 mA at ff_hot.
      - misses powerdown_current
      - The pd shifter in lm_bias reads an absent vddd as power-down. The code register resets to 10000.
-     - pdown at ff_hot prints both states: 0.075 uA with pd high and 0.075 uA with vddd absent. The logic reset test waits for its bench.
+     - pdown at ff_hot prints both states: 0.075 uA with pd high and 0.075 uA with vddd absent. The reset test of the logic bench reports no unknown output and code 10000 after reset (row logic_reset).
    * - R9
      - The StrongARM's kickback on the 2 kohm vref replica gave 12 mV of offset with the same sign on every die.
      - misses offset
@@ -66,8 +66,8 @@ that covers it, with what that run showed on the schematic.
    * - R10
      - Each quad side empties when the RF current amplitude reaches its DC current, about 10 dB before the TIA compresses, so a model fitted to the TIA alone is 10 dB optimistic.
      - margin (model and datasheet)
-     - Bleed 61 %. The model's compression is to be fitted to a power sweep of the whole path.
-     - Not run yet: the conv power sweep from -40 to -10 dBm at tt and ss_cold comes with lm_model. iip3 at tt reads -2.3 dBm.
+     - Bleed 61 %. The model's compression is fitted to a power sweep of the RF stage and static quad at each corner, with the output swing to vdda.
+     - `make records` (doc/records/power_sweep.md), conv on the extracted core against lm_model from -40 to -10 dBm at tt, ss_cold and ff_hot: input P1dB -16.9, -18.3 and -18.6 dBm on the transistors, -14.8, -16.2 and -17.6 dBm on the model. The model is within 0.35 dB up to -20 dBm and 2.0 to 3.2 dB optimistic at -10 dBm. iip3 at tt reads -2.9 dBm.
    * - S1
      - No bench checks conversion gain on the extracted core, and wiring and well capacitance at the quad tails could take gain below 6 dB while S11 hardly moves.
      - could ship below the main limit
@@ -87,7 +87,7 @@ that covers it, with what that run showed on the schematic.
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim
      - One command bench (launchmix.trim_bench): the search, then one short run of the same seed for each write-back, all at 40 ps steps. All four ends and a write-back at 27 C and 1.8 V are the make target trim-ends.
-     - The mismatch draw repeats in every run of a seed: a write-back at 27 C and 1.8 V gave the search's offset within 0.006 mV (seed 2, schematic, while designing). The make target is not run yet and is listed (trim_ends_record). CI runs the two far ends for each of the 20 seeds.
+     - `make trim-ends` on the extracted core (doc/records/trim_ends.md): every write-back returned the code found, worst offset -18.9 mV over the four ends. The repeat at 27 C and 1.8 V read within 0.5 mV on 17 of 20 seeds, worst -0.99 mV, and is listed (writeback_repeat). CI runs the two far ends for each of the 20 seeds.
    * - T3
      - The 20 pF MIM's metal3 bottom plate (about 140 fF) is carried neither by the kit's model nor by the schematic, and takes s11 at ss_cold to about -9.7 dB.
      - the locked core_s11 row had 0.7 dB left

@@ -155,3 +155,44 @@ Drawn core
   four fingers instead of one. The tails now stay within 0.90 to 1.16 of nominal.
 * **Long bleed mirror channels.** MBR at L 0.5 raised its Vsg and put M4R 26 mV into
   triode at ss_cold. L 0.35 stays, at 2.5 uA/um, which leaves M4R 0.154 V of margin.
+
+Trim logic and its flow
+-----------------------
+
+* **A search that resumed after pd.** The first lm_trim froze a search under pd and
+  resumed it at wake-up, so the code register held a half-searched code through
+  power-down. Its self-checking testbench failed 39 checks, all in the cases of pd
+  within a search. pd now abandons the search and restores the code held before it
+  started, and the bench reports no failures (logic bench, 962 checks).
+* **pd sampled without a synchroniser.** pd, like start and the scan pins, is sampled on
+  clk. A pd edge that misses setup could end a search with done high and the old code
+  back, so pd is constrained as a synchronous input in the flow's SDC and the datasheet
+  asks the tester to meet setup and hold at clk.
+* **Slack without wire parasitics.** The flow's report script first extracted the routed
+  lm_trim and timed it in the same session, and the timer used no wire parasitics. The
+  script now writes the SPEF and reads it back, as the stock flow's final report does,
+  and fails on any driver with loads and no parasitics.
+
+Model
+-----
+
+* **Compression of the whole path.** A quad side was expected to empty near -20 dBm of
+  RF, so the model carries a side current fitted to a power sweep of the RF stage and
+  quad (quad held static) instead of the DC tail current. The model bench's front run
+  compresses by only 0.17 dB at -10 dBm at tt and 0.49 dB at ss_cold, so the fitted
+  side current (7.2 mA at tt) is an effective figure, not the 0.26 mA the quad carries
+  at DC. The power-sweep record compares it with conv at the same powers.
+
+Trim over temperature
+---------------------
+
+* **Repeat at 27 C off by up to 1 mV.** In `make trim-ends`, a write-back at 27 C and
+  1.8 V read within 0.5 mV of the search's offset on 17 of 20 seeds only (worst
+  -0.99 mV, seed 12), while every code matched. The write-back run is settled at its
+  window, and the search run reads about 1 mV higher just after done and stays there to
+  its end. The difference comes from what the search leaves behind, not from the
+  mismatch draw. Not fixed yet, listed as writeback_repeat.
+* **Record configuration with a pattern for every cell.** The first trim_ends.toml gave
+  [library] a pattern for extracted netlists, so every seed failed on an undrawn leaf
+  (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as
+  signoff/launchmix.toml does.

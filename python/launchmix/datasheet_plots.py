@@ -151,12 +151,12 @@ def plot_all(run, out, record, label):
     if record is not None:
         rows = power_sweep(record)
         figure, axes = plt.subplots(figsize=SIZE)
-        for corner in CORNERS:
+        for index, corner in enumerate(CORNERS):
             for source, style in (("model", "-"), ("transistors", "o")):
                 points = sorted((power, gain) for c, s, power, gain in rows if c == corner and s == source)
                 if points:
                     power, gain = np.array(points).T
-                    axes.plot(power, gain, style, label=f"{corner} {source}")
+                    axes.plot(power, gain, style, color=f"C{index}", label=f"{corner} {source}")
         axes.set_xlabel("RF power (dBm)")
         axes.set_ylabel("Conversion gain (dB)")
         axes.set_title("Gain against RF power (power-sweep record)", fontsize=9)

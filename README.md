@@ -56,7 +56,8 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 | lm_bias | xschem | constant-gm reference, replicas for vb_cg, vlo_cm and vref, pd shifter |
 | lm_core | SPICE | lm_rfstage, lm_quad and lm_mirror, and the p-well junction that Magic's extraction leaves out |
 | lm_top | SPICE | every analog leaf |
-| lm_trim | SystemVerilog | SAR controller, code register, non-destructive scan |
+| lm_trim | SystemVerilog | SAR controller, code register, non-destructive scan; placed and routed by the stock OpenROAD flow (flow/) |
+| lm_model | SystemVerilog | timed real-number model of lm_top, its parameters extracted by the model bench at each corner |
 
 ### Drawn core
 
@@ -70,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the configuration as committed with this table, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF OPEN: every transistor row is met, the planted Miller fault is caught, and what stays open is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit c79842c in a clean clone, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (stretch noise figure, plan margins, records and the CI time) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -89,14 +90,28 @@ Every figure below comes from the `signoff run signoff/launchmix.toml` of the co
 | Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
 | TIA loop phase margin (tia_loop) | at least 45 deg | 77.3 deg | ff_hot | 77.3 to 95.6 deg | met, extracted mirror |
 | Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.26 to 0.29 us | met, schematic (lm_bias alone) |
-| Model against transistors, gain (model) | within +-1 dB | | | | not built, pending |
-| Trim logic bench, reset test and flow (logic, flow) | see the locked rows | | | | not built, pending |
+| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.41 dB | ss_cold | -0.41 to -0.02 dB | met, model and extracted core |
+| Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 962 failed | | | met, RTL and model |
+| Trim logic reset test (logic) | no unknown output | 0 | | | met, RTL |
+| lm_trim through the stock flow, routing violations (flow) | none | 0 | | | met, routed |
+| lm_trim setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 ns | hold 0.203 ns | fast | setup 9.12 and 9.62 ns, hold 0.745 and 0.203 ns | met, routed |
 | IIP3, two-tone at tt (iip3, stretch) | at least -10 dBm | -2.9 dBm | tt | | met, extracted core |
 | DSB noise figure, estimate from .noise (noise, stretch) | at most 15 dB | 18.2 dB | tt | | missed, extracted core |
+
+The same two-tone run gives an IIP2 of -1.7 dBm from the difference tone at 10 MHz IF, which has no limit.
 
 Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 16.88 dB at ss_cold (conv), comparator kickback -0.24 to -0.98 mV (comp), trim DAC step error under 0.004 LSB (trimdac), trim loop residual -1.16 to -0.72 mV with +23 mV injected (trim_loop), and code written back equal to the code found in all 40 write-backs (offset). `signoff/margins.toml` holds the rows that read device currents, on the schematic because the extracted devices are renumbered: quad tail ratio 1.000 at every corner, and each tail within 0.90 to 1.16 of its value without mismatch over the 20 seeds (review case R5).
 
 Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so two seeds trim to code 31 and the worst write-back reads -18.9 mV, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
+
+The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included:
+
+| Target | Record | Result |
+|---|---|---|
+| `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core |
+| `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst -18.9 mV, every code kept; the 27 C repeat misses 0.5 mV on three seeds (worst -0.99 mV) |
+| `make trim-residual` | trim_residual.md | lm_trim around lm_model, offset swept over two steps: 47 of 47 points within half a step |
+| `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -16.9 dBm at tt on the transistors, the model 1 to 2 dB high; gain within 1 dB of +3 dBm down to -3 dBm of LO |
 
 ### CPU time
 

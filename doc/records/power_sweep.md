@@ -1,0 +1,51 @@
+# Power sweep
+
+We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the
+conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the
+model bench extracted at each corner; the transistor rows come from benches/conv.sp on the
+extracted core at the same corner. Both were made by `make records` (model_records power).
+
+## tt
+
+| RF input | Model gain | Transistor gain | Model minus transistors |
+|---|---|---|---|
+| -40 dBm | 17.41 dB | 17.60 dB | -0.19 dB |
+| -35 dBm | 17.41 dB | not run | |
+| -30 dBm | 17.41 dB | 17.59 dB | -0.19 dB |
+| -25 dBm | 17.41 dB | 17.59 dB | -0.18 dB |
+| -20 dBm | 17.41 dB | 17.56 dB | -0.15 dB |
+| -15 dBm | 16.46 dB | 16.01 dB | +0.45 dB |
+| -10 dBm | 14.77 dB | 12.81 dB | +1.97 dB |
+
+## ss_cold
+
+| RF input | Model gain | Transistor gain | Model minus transistors |
+|---|---|---|---|
+| -40 dBm | 16.67 dB | 16.99 dB | -0.32 dB |
+| -35 dBm | 16.68 dB | not run | |
+| -30 dBm | 16.68 dB | 17.00 dB | -0.32 dB |
+| -25 dBm | 16.68 dB | 17.02 dB | -0.34 dB |
+| -20 dBm | 16.66 dB | 17.00 dB | -0.34 dB |
+| -15 dBm | 15.23 dB | 13.98 dB | +1.26 dB |
+| -10 dBm | 13.63 dB | 10.40 dB | +3.23 dB |
+
+## ff_hot
+
+| RF input | Model gain | Transistor gain | Model minus transistors |
+|---|---|---|---|
+| -40 dBm | 17.66 dB | 17.68 dB | -0.02 dB |
+| -35 dBm | 17.66 dB | not run | |
+| -30 dBm | 17.66 dB | 17.67 dB | -0.00 dB |
+| -25 dBm | 17.66 dB | 17.63 dB | +0.04 dB |
+| -20 dBm | 17.42 dB | 17.32 dB | +0.10 dB |
+| -15 dBm | 15.76 dB | 14.99 dB | +0.78 dB |
+| -10 dBm | 14.27 dB | 12.26 dB | +2.01 dB |
+
+## Input 1 dB compression
+
+| Corner | Model | Transistors | Fitted quad side current | Output headroom to vdda |
+|---|---|---|---|---|
+| tt | -14.8 dBm | -16.9 dBm | 7.19 mA | 0.117 V |
+| ss_cold | -16.2 dBm | -18.3 dBm | 6.98 mA | 0.333 V |
+| ff_hot | -17.6 dBm | -18.6 dBm | 7.09 mA | 0.070 V |
+
