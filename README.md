@@ -104,7 +104,7 @@ Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 1
 
 Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so two seeds trim to code 31 and the worst write-back reads -18.9 mV, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
 
-The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included:
+The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. The trim-ends record ran at commit edf28b8, the others on the code of commit 3218cb6:
 
 | Target | Record | Result |
 |---|---|---|
