@@ -191,8 +191,8 @@ Power-down
 ----------
 
 pd high, or vddd absent, turns off every analog branch: the bias core is cut at its
-resistor, PMOS gates go to vdda, the quad gates and vlo_cm to vssa, and if_out falls to
-vssa. The LO should be stopped while the macro is powered down. The code register and the
+resistor, PMOS gates go to vdda, and the quad gates and vlo_cm go to vssa. The supply
+current is then 0.077 uA at ff_hot (pdown). The LO should be stopped while the macro is powered down. The code register and the
 scan path stay on vddd.
 
 Electrical characteristics
