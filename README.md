@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` about half an hour on 8 cores. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 42 to 55 minutes on 8 cores in the runs recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit c79842c in a clean clone, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (stretch noise figure, plan margins, records and the CI time) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit c79842c in a clean clone (the CI run of commit 3218cb6 gave the same figures), which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (stretch noise figure, plan margins, records and the CI time) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -115,21 +115,24 @@ The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots 
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the signoff run above on 8 cores, where the sign-off command ran up to eight runs at once.
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 3218cb6 on 8 cores, where the three configurations ran side by side and the sign-off command ran up to eight runs at once. Another workload of about three simulations shared the machine during the first 26 minutes of that run, so these times are up to about 1.6 times those of an idle machine (the offset search took 209 s in an earlier run alone, 339 s on average here).
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| offset | search 1.08 us, then two write-backs of 1.27 us, all at 40 ps | 209 s + 229 s + 221 s | 20 seeds at tt |
-| top | 1.5 us transient, trim, scan-out, mixing | 265 s | 3 corners |
-| wake | 1.4 us transient from enable | 135 s | 3 corners |
-| conv | 0.8 us transient | 75 s | 3 corners, one more at 0 dBm LO |
-| ifbw | 0.8 us transient, five tones | 77 s | 3 corners |
-| iip3 | 0.8 us transient, two tones | 76 s | tt |
-| noise | 0.8 us transient and two .noise runs | 80 s | tt |
-| comp | comparator ramps | 60 s | 3 corners |
-| trim_loop | search around a stand-in IF path | 14 s | 3 corners |
-| startup, pdown, s11, tia_loop, trimdac | transients, AC and DC | 5 s or less | 3 corners (pdown at ff_hot), tia_loop again under the planted fault |
+| offset | search 1.08 us, then two write-backs of 1.02 us, all at 40 ps, KLU | 266 to 419 s + 2 x (188 to 328 s) | 20 seeds at tt |
+| top | 1.5 us transient, trim, scan-out, mixing | 568 to 621 s | 3 corners |
+| wake | 1.4 us transient from enable | 258 to 265 s | 3 corners |
+| model | four block decks, lm_model in Icarus, conv | 176 to 208 s | 3 corners |
+| conv | 0.8 us transient | 153 to 182 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
+| ifbw | 0.8 us transient, five tones | 141 to 179 s | 3 corners |
+| iip3 | 0.8 us transient, two tones | 160 s | tt |
+| noise | 0.8 us transient and two .noise runs | 158 s | tt |
+| flow | lm_trim through the stock OpenROAD flow, one thread | 145 s | once |
+| comp | comparator ramps | 83 to 107 s | 3 corners |
+| trim_loop | search around a stand-in IF path | 20 to 23 s | 3 corners |
+| logic | testbench and reset test in Icarus | 6 s | once, again under the SAR fault |
+| startup, pdown, s11, tia_loop, trimdac | transients, AC and DC | 7 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The signoff run of signoff/launchmix.toml took 35.5 minutes of wall time and 244 CPU minutes, about 220 of them in the offset bench. The whole `.ci/run` on a clean clone with an empty HOME took 42.2 minutes of wall time and 254 CPU minutes on 8 cores, with the same figures. That is over the 30 minute aim; the offset bench's 20 seeds, each trimmed and written back twice, are most of it.
+The whole `.ci/run` on a clean clone with an empty HOME took 54.0 minutes of wall time and 306 CPU minutes on 8 cores, with the load above, and the signoff run of signoff/launchmix.toml took 50 minutes of it. An earlier clean-clone run of commit c79842c, with records running beside it, took 54.9 minutes and 270 CPU minutes, with the same figures. Both are over the 30 minute aim: the offset bench's 20 seeds, each trimmed and written back twice on the extracted core, are most of it (284 of the CPU minutes here).
 
 The benches of `make crossings` were run once on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, and the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm.
