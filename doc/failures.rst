@@ -196,3 +196,14 @@ Trim over temperature
   [library] a pattern for extracted netlists, so every seed failed on an undrawn leaf
   (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as
   signoff/launchmix.toml does.
+
+CI time
+-------
+
+* **CI over its 30 minute aim.** The offset bench's 20 seeds on the extracted core are
+  most of the CPU time. Three measures were tried: merged extracted fingers (the
+  LO-driven transients halved), write-backs 0.25 us shorter with KLU in the offset decks
+  (the same offset within 1 nV, 10 % less CPU a run), and the three signoff
+  configurations run side by side. With the model, logic, flow and two more faults
+  added, the clean-clone run of commit 3218cb6 still took 54.0 minutes (306 CPU minutes)
+  with other simulations sharing the machine, and is listed as ci_time.
