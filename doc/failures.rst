@@ -191,7 +191,12 @@ Trim over temperature
   -0.99 mV, seed 12), while every code matched. The write-back run is settled at its
   window, and the search run reads about 1 mV higher just after done and stays there to
   its end. The difference comes from what the search leaves behind, not from the
-  mismatch draw. Not fixed yet, listed as writeback_repeat.
+  mismatch draw. A rerun of seed 12 with the OTA's filtered vref saved shows that node
+  0.34 mV above vref in the search's window (it rises from 0 after done to 0.50 mV
+  during the scan-out) and at vref in the write-back's, with vref itself 0.22 mV higher
+  in the search. The search's window, right after the half unit is switched off,
+  catches a disturbance that the 0.3 us filter holds. Not fixed yet, listed as
+  writeback_repeat.
 * **Record configuration with a pattern for every cell.** The first trim_ends.toml gave
   [library] a pattern for extracted netlists, so every seed failed on an undrawn leaf
   (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as
