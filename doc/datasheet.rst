@@ -231,15 +231,15 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      - dB
      - at least 6
      - extracted (top)
-   * - Conversion gain, model
-     - 16.58
+   * - Conversion gain, model (final model, signoff sim after the CI run)
+     - 16.68
      - 17.41
      - 17.66
      - dB
      -
      - model (model)
-   * - Model minus transistors, gain
-     - -0.41
+   * - Model minus transistors, gain (final model, signoff sim after the CI run)
+     - -0.31
      - -0.19
      - -0.02
      - dB

@@ -47,7 +47,7 @@ that covers it, with what that run showed on the schematic.
      - +3 dBm into a 100 ohm balanced termination gave 0.32 V per gate, and 0 dBm gave 0.21 V.
      - margin (datasheet drive)
      - 200 ohm differential termination, which the balun transforms to.
-     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core: 16.88 dB at ss_cold with 0 dBm of LO, against 16.99 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The model follows it within 0.3 dB at +3 dBm but falls faster with drive (3.2 dB under the transistors at -6 dBm at ss_cold), so the model's commutation fit holds near the stated drive only.
+     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core: 16.88 dB at ss_cold with 0 dBm of LO, against 16.99 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The final model, whose transimpedance falls with LO amplitude as an if_lo run showed (771 ohm at +3 dBm against 905 ohm at -6 dBm at tt), tracks the transistors within 0.2 dB at tt and ff_hot and within 1.1 dB at ss_cold.
    * - R7
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan

@@ -19,6 +19,7 @@ module lm_model (
 
   localparam real PI = 3.14159265358979;
   localparam real VDDD_PRESENT_V = 0.9;  // lm_bias reads a lower vddd as power-down
+  localparam real LO_ENVELOPE_S  = 10e-9; // averaging time of the LO gate amplitude
 
   // PARAMETERS
   // Defaults are the tt values that the model bench extracted on the extracted core. Each
@@ -33,7 +34,9 @@ module lm_model (
   real lo_switch_v    = 0.103;         // quad commutation characteristic, see commutation()
   real lo_tanh_gain   = 0.691;
   real lo_rise_per_v  = 0.279;
-  real z_tia_ohm      = 775.5;         // transimpedance, differential quad current to if_out
+  real z_tia_ohm      = 907.0;         // transimpedance, differential quad current to if_out, no LO loss
+  real lo_loss_knee_v = 0.348;         // knee of the IF loss against differential gate amplitude
+  real lo_loss_s_per_v2 = 1.037e-3;    // IF loss conductance per V^2 of gate amplitude past the knee
   real if_pole1_hz    = 47.2e6;
   real if_pole2_hz    = 286.5e6;
   real out_headroom_v = 0.117;         // highest if_out below vdda
@@ -50,6 +53,7 @@ module lm_model (
   // STATE
   real    t_enable;                // time pd last fell, s
   real    pole1, pole2;            // IF pole outputs, V about vref
+  real    lo_power;                // mean square of the gate voltage, V^2
   real    code_value;
   logic   powered;
 
@@ -93,6 +97,8 @@ module lm_model (
     void'($value$plusargs("lo_tanh_gain=%f", lo_tanh_gain));
     void'($value$plusargs("lo_rise_per_v=%f", lo_rise_per_v));
     void'($value$plusargs("z_tia_ohm=%f", z_tia_ohm));
+    void'($value$plusargs("lo_loss_knee_v=%f", lo_loss_knee_v));
+    void'($value$plusargs("lo_loss_s_per_v2=%f", lo_loss_s_per_v2));
     void'($value$plusargs("if_pole1_hz=%f", if_pole1_hz));
     void'($value$plusargs("if_pole2_hz=%f", if_pole2_hz));
     void'($value$plusargs("out_headroom_v=%f", out_headroom_v));
@@ -109,10 +115,13 @@ module lm_model (
 
   // ANALOG PATH
   task automatic advance(input real dt);
-    real now, awake, bias_level, vref_level, v_gate, i_rf, i_side_p, i_side_n, slope, i_if, v_trim, v_if;
+    real now, awake, bias_level, vref_level, v_gate, i_rf, i_side_p, i_side_n, slope, i_if;
+    real lo_amplitude, lo_excess, z_if, v_trim, v_if;
 
     now = $realtime * 1e-9;
     powered = (pd === 1'b0) && (vddd > VDDD_PRESENT_V);
+    v_gate = lo_gate_gain * (lo_p - lo_n);
+    lo_power = lo_power + (v_gate * v_gate - lo_power) * (1.0 - $exp(-dt / LO_ENVELOPE_S));
 
     // An unknown code keeps the last known one, mid-scale at first
     if ((^{code, half}) !== 1'bx)
@@ -140,12 +149,17 @@ module lm_model (
 
     // Quad: i_if = (i_p - i_n) s(v_gate). Over a sine LO this gives
     // CG = (2/pi) eta_LO eta_RF Gm_RF Z_TIA.
-    v_gate = lo_gate_gain * (lo_p - lo_n);
     i_if = (i_side_p - i_side_n) / slope * commutation(v_gate);
 
-    // TIA: the trim DAC's steered current adds at the same node
+    // TIA: a large LO costs transimpedance, Z = Z_TIA / (1 + Z_TIA g_LO), with g_LO
+    // growing as the square of the gate amplitude past a knee
+    lo_amplitude = $sqrt(2.0 * lo_power);
+    lo_excess = (lo_amplitude > lo_loss_knee_v) ? lo_amplitude - lo_loss_knee_v : 0.0;
+    z_if = z_tia_ohm / (1.0 + z_tia_ohm * lo_loss_s_per_v2 * lo_excess * lo_excess);
+
+    // the trim DAC's steered current adds at the same node
     v_trim = offset_v - dac_step_v * code_value;
-    v_if = bias_level * (z_tia_ohm * i_if + v_trim);
+    v_if = bias_level * (z_if * i_if + v_trim);
 
     // IF poles, exact for a held input so that a 1 ns step keeps the DC path right
     pole1 = pole1 + (v_if - pole1) * (1.0 - $exp(-2.0 * PI * if_pole1_hz * dt));
@@ -158,6 +172,7 @@ module lm_model (
     t_enable   = -1.0;
     pole1      = 0.0;
     pole2      = 0.0;
+    lo_power   = 0.0;
     code_value = 0.0;
     powered    = 1'b0;
     if_out     = 0.0;

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from launchmix import model_bench
+from launchmix import model_bench, model_records
 from launchmix.trim_bench import BenchError
 
 
@@ -145,3 +145,40 @@ def test_plusargs_carry_every_parameter_by_name():
 
 def test_source_amplitude_of_minus_40_dbm_is_twice_the_reference():
     assert model_bench.source_amplitude(-40) / 2 == pytest.approx(3.162e-3, rel=1e-3)
+
+
+# RECORDS
+
+def test_conv_gains_keep_only_the_swept_condition(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "gain,tt prf_dbm=-40.0,17.6,dB,schematic\n"
+                      "gain,tt prf_dbm=-10.0,42.8,dB,schematic\n"
+                      "gain,tt plo_dbm=0 prf_dbm=-10.0,43.0,dB,schematic\n"
+                      "supply_current,tt prf_dbm=-10.0,3.3,mA,schematic\n")
+    table = model_records.conv_gains([values], "prf_dbm")
+    assert table == {"tt": {-40.0: pytest.approx(17.6), -10.0: pytest.approx(42.8)}}
+
+
+def test_compression_point_interpolates_the_first_fall():
+    levels = [-40, -20, -15, -10]
+    assert model_records.compression_point(levels, [17.6, 17.5, 16.1, 12.8]) == pytest.approx(-16.79, abs=0.01)
+    assert model_records.compression_point(levels, [17.6, 17.5, 17.4, 17.3]) is None
+
+
+def test_lo_loss_fit_passes_both_points():
+    knee, loss = model_bench.fit_lo_loss(0.77, 0.17, 0.55, 0.04)
+    assert loss * (0.77 - knee) ** 2 == pytest.approx(0.17, rel=1e-9)
+    assert loss * (0.55 - knee) ** 2 == pytest.approx(0.04, rel=1e-9)
+    assert 0 < knee < 0.55
+
+
+def test_lo_loss_growing_slowly_is_a_square_from_zero_through_the_higher_point():
+    knee, loss = model_bench.fit_lo_loss(0.82, 0.40, 0.58, 0.30)
+    assert knee == 0
+    assert loss * 0.82 ** 2 == pytest.approx(0.40, rel=1e-9)
+
+
+def test_lo_loss_absent_at_the_low_drive_puts_the_knee_there():
+    assert model_bench.fit_lo_loss(0.77, 0.17, 0.55, -0.01) == (0.55, pytest.approx(0.17 / 0.22 ** 2))
+    assert model_bench.fit_lo_loss(0.77, -0.01, 0.55, -0.02) == (0.77, 0.0)

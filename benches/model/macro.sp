@@ -27,7 +27,7 @@ xbpd 0 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 * QUAD HELD SWITCHED
 * The gates are tied through 1 ohm to vlo_cm +- gate_hold/2 once the LO is measured, so
 * the DAC and the transimpedance see the quad in the state it spends most of the LO
-* period in. At the LO crossing all four switches conduct and short ifp to ifn.
+* period in, rather than at its crossing, where all four switches conduct.
 .param gate_hold=0.8
 vhold_p hold_p xtop.vlo_cm dc {gate_hold/2}
 vhold_n hold_n xtop.vlo_cm dc {-gate_hold/2}

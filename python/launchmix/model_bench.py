@@ -27,15 +27,16 @@ FRONT_WINDOW_S = 20e-9
 SWING_RAMP = (1.1e-6, 3.1e-6, -1.6e-3, 1.0e-3)  # start, end, first and last test current
 TEST_CURRENT_A = 25e-6  # each IF test tone of if_lo.sp, peak
 PROBE_HZ = 40e6  # the second IF test tone, near the IF bandwidth
+LO_LOW_DBM = 0.0  # the second LO drive of if_lo.sp, for the IF loss against LO amplitude
 ENABLE_S = 100e-9  # pd falls in wake.sp
 
 MODEL_PARAMETERS = (
     "step_s", "gm_rf_s", "eta_rf", "tail_a", "tail_soft_a", "lo_gate_gain", "lo_switch_v", "lo_tanh_gain",
-    "lo_rise_per_v", "z_tia_ohm", "if_pole1_hz", "if_pole2_hz", "out_headroom_v", "out_floor_v", "out_knee_v",
+    "lo_rise_per_v", "z_tia_ohm", "lo_loss_knee_v", "lo_loss_s_per_v2", "if_pole1_hz", "if_pole2_hz", "out_headroom_v", "out_floor_v", "out_knee_v",
     "vref_v", "offset_v", "dac_step_v", "wake_delay_s", "wake_bias_s", "wake_vref_s",
 )
 MODEL_STEP_S = 5e-12
-MODEL_RUN_S = 800e-9
+MODEL_RUN_S = 1.2e-6  # the IF DC level settles well before the last 200 ns
 MODEL_SAMPLE_S = 50e-12
 
 COMMUTATION = re.compile(r"^commutation\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
@@ -212,6 +213,33 @@ def bandwidth_hz(pole1, pole2):
     return math.sqrt((-(u + v) + math.sqrt((u + v) ** 2 + 4 * u * v)) / (2 * u * v))
 
 
+def fit_lo_loss(high, loss_high, low, loss_low):
+    """(knee, k) of an IF loss Z0 / Z - 1 = k (A - knee)^2 past the knee, through two gate
+    amplitudes. A loss that is not there at the lower amplitude puts the knee on it.
+
+    A loss that grows more slowly than a square from zero is put on a square from zero
+    through the higher amplitude. At ss_cold a knee fitted below zero through both points
+    put the model's gain 2 dB under conv at -9 dBm of LO, while the square from zero gave
+    the transimpedance of if_lo.sp at -6 dBm within 0.1 dB.
+    """
+    if loss_high <= 0:
+        return high, 0.0
+    if loss_low <= 0:
+        return low, loss_high / (high - low) ** 2
+    ratio = math.sqrt(loss_high / loss_low)
+    if ratio <= high / low:
+        return 0.0, loss_high / high ** 2
+    knee = (ratio * low - high) / (ratio - 1)
+    return knee, loss_high / (high - knee) ** 2
+
+
+def lo_transimpedance(parameters, amplitude):
+    """The model's transimpedance with a sine LO of this differential gate amplitude."""
+    excess = max(amplitude - parameters["lo_loss_knee_v"], 0.0)
+    z_tia = parameters["z_tia_ohm"]
+    return z_tia / (1 + z_tia * parameters["lo_loss_s_per_v2"] * excess ** 2)
+
+
 def softplus(value):
     return np.where(value > 0, value + np.log1p(np.exp(-np.abs(value))), np.log1p(np.exp(np.minimum(value, 0))))
 
@@ -359,10 +387,11 @@ def extract(folder, header, netlist, vdd):
     levels = " ".join(f"p{index + 1}={dbm}" for index, dbm in enumerate(FRONT_LEVELS_DBM))
     runs = {}
     probes = f".param itest={TEST_CURRENT_A:g} fprobe={PROBE_HZ:g}"
-    decks = (("macro", ""), ("front", f".param {levels}"), ("if_lo", probes), ("wake", ""))
-    for name, params in decks:
+    decks = (("macro", "macro", ""), ("front", "front", f".param {levels}"), ("if_lo", "if_lo", probes),
+             ("if_lo", "if_lo_low", f"{probes} plo_dbm={LO_LOW_DBM:g}"), ("wake", "wake", ""))
+    for deck, name, params in decks:
         place = folder / name
-        runs[name] = (place, simulate(place, compose(DECKS / f"{name}.sp", header, netlist, vvp, params)))
+        runs[name] = (place, simulate(place, compose(DECKS / f"{deck}.sp", header, netlist, vvp, params)))
     figures = {}
 
     # LO DRIVE
@@ -376,7 +405,7 @@ def extract(folder, header, netlist, vdd):
     place, _ = runs["front"]
     gate, current = parse_commutation((place / "run.log").read_text(errors="replace"))
     switch_v, tanh_gain, rise, reference, fundamental = fit_commutation(gate, current, gate_amplitude)
-    frequencies, transconductance = read_transconductance(place / "gm.txt")
+    _, transconductance = read_transconductance(place / "gm.txt")
     gm_rf = float(transconductance.max())
     amplitudes, compression = front_compression(place)
     tail_a, soft_a = fit_sides(amplitudes, compression)
@@ -403,6 +432,15 @@ def extract(folder, header, netlist, vdd):
     start = lo_run["time"][-1] - WINDOW_S
     offset = measure.mean_difference(lo_run["time"], lo_run["out"], lo_run["ref"], start, WINDOW_S)
     figures["z_tia_lo_running_ohm"] = z_running
+
+    # IF loss against LO amplitude, from no loss with the quad held switched
+    place, _ = runs["if_lo_low"]
+    z_low = last_window_amplitude(measure.read_wrdata(place / "if_lo.txt", ["out", "ref"])) / TEST_CURRENT_A
+    figures["z_tia_lo_low_ohm"] = z_low
+    z_held = float(np.exp(np.interp(np.log(IF_HZ), np.log(data[:, 0]), np.log(data[:, 1]))))
+    z_tia = z_held / pole_response(IF_HZ, pole1, pole2)
+    low_amplitude = gate_amplitude * 10 ** ((LO_LOW_DBM - LO_DBM) / 20)
+    loss_knee, loss = fit_lo_loss(gate_amplitude, z_held / z_running - 1, low_amplitude, z_held / z_low - 1)
 
     place, values = runs["macro"]
     swing = measure.read_wrdata(place / "swing.txt", ["out"])
@@ -437,7 +475,9 @@ def extract(folder, header, netlist, vdd):
         "lo_switch_v": switch_v,
         "lo_tanh_gain": tanh_gain,
         "lo_rise_per_v": rise,
-        "z_tia_ohm": z_running / pole_response(IF_HZ, pole1, pole2),
+        "z_tia_ohm": z_tia,
+        "lo_loss_knee_v": loss_knee,
+        "lo_loss_s_per_v2": loss / z_tia,
         "if_pole1_hz": pole1,
         "if_pole2_hz": pole2,
         "out_headroom_v": vdd - high,
@@ -454,12 +494,16 @@ def extract(folder, header, netlist, vdd):
     figures["vdda_v"] = vdd
     if tuple(parameters) != MODEL_PARAMETERS:
         raise BenchError("the extracted parameters differ from the model's list")
+    unusable = [name for name, value in {**parameters, **figures}.items() if not math.isfinite(value)]
+    if unusable:
+        raise BenchError(f"no finite value for {', '.join(unusable)}")
     return parameters, figures
 
 
 def gain_equation_db(parameters, figures):
     """CG = (2/pi) eta_LO eta_RF Gm_RF Z_TIA at the IF, from the extracted parameters."""
-    gain = (2 / math.pi) * figures["eta_lo"] * parameters["eta_rf"] * parameters["gm_rf_s"] * parameters["z_tia_ohm"]
+    z_tia = lo_transimpedance(parameters, 2 * figures["lo_gate_peak_v"])
+    gain = (2 / math.pi) * figures["eta_lo"] * parameters["eta_rf"] * parameters["gm_rf_s"] * z_tia
     gain *= pole_response(IF_HZ, parameters["if_pole1_hz"], parameters["if_pole2_hz"])
     return 20 * math.log10(gain)
 

@@ -39,16 +39,29 @@ def conv_gains(paths, condition):
     for path in paths:
         path = Path(path)
         if not path.is_file():
-            raise RecordError(f"{path}: no such values file")
+            continue
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                if record.get("row") not in ("gain", "gain_lo_0dbm"):
+                if record.get("row") != "gain":
                     continue
                 parts = record["where"].split()
                 if len(parts) != 2 or not parts[1].startswith(f"{condition}="):
                     continue
-                table.setdefault(parts[0], {})[float(parts[1].split("=")[1])] = float(record["value"])
+                try:
+                    level = float(parts[1].split("=")[1])
+                    value = float(record["value"])
+                except ValueError:
+                    raise RecordError(f"{path}: unreadable row {record}") from None
+                table.setdefault(parts[0], {})[level] = value
     return table
+
+
+def missing_runs(paths):
+    """Lines for the record naming each transistor values file that was not written."""
+    absent = [str(path) for path in paths if not Path(path).is_file()]
+    if not absent:
+        return []
+    return [f"The transistor run wrote no values file ({', '.join(absent)}), so its points are missing.", ""]
 
 
 def compression_point(levels, gains, drop_db=1.0):
@@ -73,7 +86,7 @@ def text_level(value, unit="dB"):
 
 # POWER SWEEP
 
-def power_sweep(logs, values, work):
+def power_sweep(logs, values, work, label="`make records`"):
     corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
     transistor = conv_gains(values, "prf_dbm")
     lines = ["# Power sweep", ""]
@@ -81,9 +94,10 @@ def power_sweep(logs, values, work):
         "We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the",
         "conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the",
         "model bench extracted at each corner; the transistor rows come from benches/conv.sp on the",
-        "extracted core at the same corner. Both were made by `make records` (model_records power).",
+        f"extracted core at the same corner. Both were made by {label}.",
         "",
     ]
+    lines += missing_runs(values)
     summary = []
     for corner, figures in corners.items():
         levels, gains = [], []
@@ -112,13 +126,24 @@ def power_sweep(logs, values, work):
               "|---|---|---|---|---|"]
     for corner, model_p1, transistor_p1, tail_a, headroom in summary:
         lines.append(f"| {corner} | {text_level(model_p1)} | {text_level(transistor_p1)} | {tail_a * 1e3:.2f} mA | {headroom:.3f} V |")
-    lines.append("")
+    gaps = [model_p1 - transistor_p1 for _, model_p1, transistor_p1, _, _ in summary
+            if model_p1 is not None and transistor_p1 is not None]
+    if gaps:
+        lines += ["", f"The model's P1dB minus the transistors' is {min(gaps):+.1f} to {max(gaps):+.1f} dB over the corners."]
+    lines += [
+        "",
+        "The transistor P1dB is interpolated between the conv points above. The quad side current",
+        "is fitted to the RF stage and quad alone, quad static, up to -10 dBm. Where it sits at four",
+        "times the largest RF current of that sweep, no side emptied there, and the model's",
+        "compression comes from the output swing.",
+        "",
+    ]
     return "\n".join(lines)
 
 
 # LO DRIVE
 
-def lo_drive(logs, values, work):
+def lo_drive(logs, values, work, label="`make records`"):
     corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
     transistor = conv_gains(values, "plo_dbm")
     lines = ["# Gain against LO drive", ""]
@@ -126,10 +151,10 @@ def lo_drive(logs, values, work):
         "We stepped the LO from +3 dBm down until the quad stops switching, with the RF input at",
         "-40 dBm, on lm_model with the parameters that the model bench extracted at each corner. The",
         "gate amplitude scales with the LO source, as the balun and lm_loin are linear. The transistor",
-        "points come from benches/conv.sp on the extracted core. All were made by `make records`",
-        "(model_records lo-drive).",
+        f"points come from benches/conv.sp on the extracted core. All were made by {label}.",
         "",
     ]
+    lines += missing_runs(values)
     summary = []
     for corner, figures in corners.items():
         points = transistor.get(corner, {})
@@ -161,12 +186,13 @@ def main(argv=None):
                         help="command.log of the model bench at tt, ss_cold and ff_hot, in that order")
     parser.add_argument("--conv", nargs="*", default=[], metavar="CSV", help="values.csv of the conv runs")
     parser.add_argument("--work", help="folder for the model runs (default: a temporary one)")
+    parser.add_argument("--label", default="`make records`", help="the run that makes the record, as the record names it")
     args = parser.parse_args(argv)
     try:
         with tempfile.TemporaryDirectory() as scratch:
             work = Path(args.work or scratch)
             maker = power_sweep if args.record == "power" else lo_drive
-            print(maker(args.model, args.conv, work))
+            print(maker(args.model, args.conv, work, args.label))
     except (RecordError, BenchError, measure.MeasurementError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -90,7 +90,7 @@ Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI
 | Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
 | TIA loop phase margin (tia_loop) | at least 45 deg | 77.3 deg | ff_hot | 77.3 to 95.6 deg | met, extracted mirror |
 | Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.26 to 0.29 us | met, schematic (lm_bias alone) |
-| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.41 dB | ss_cold | -0.41 to -0.02 dB | met, model and extracted core |
+| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.31 dB | ss_cold | -0.31 to -0.02 dB | met, model and extracted core (model bench rerun by `signoff sim` after the CI run, with the final lm_model; the CI run's earlier model gave -0.41 dB) |
 | Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 962 failed | | | met, RTL and model |
 | Trim logic reset test (logic) | no unknown output | 0 | | | met, RTL |
 | lm_trim through the stock flow, routing violations (flow) | none | 0 | | | met, routed |

@@ -3,7 +3,7 @@
 We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the
 conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the
 model bench extracted at each corner; the transistor rows come from benches/conv.sp on the
-extracted core at the same corner. Both were made by `make records` (model_records power).
+extracted core at the same corner. Both were made by the model bench under `signoff sim` at each corner and `signoff sim signoff/launchmix.toml conv --corner tt,ss_cold,ff_hot --at prf_dbm=-40,-30,-25,-20,-15,-10`, whose gains were read from each run's post.log because the sweep stopped before it wrote its values file, then model_records power.
 
 ## tt
 
@@ -48,4 +48,11 @@ extracted core at the same corner. Both were made by `make records` (model_recor
 | tt | -14.8 dBm | -16.9 dBm | 7.19 mA | 0.117 V |
 | ss_cold | -16.2 dBm | -18.3 dBm | 6.98 mA | 0.333 V |
 | ff_hot | -17.6 dBm | -18.6 dBm | 7.09 mA | 0.070 V |
+
+The model's P1dB minus the transistors' is +1.1 to +2.1 dB over the corners.
+
+The transistor P1dB is interpolated between the conv points above. The quad side current
+is fitted to the RF stage and quad alone, quad static, up to -10 dBm. Where it sits at four
+times the largest RF current of that sweep, no side emptied there, and the model's
+compression comes from the output swing.
 
