@@ -188,15 +188,17 @@ Trim over temperature
 
 * **Repeat at 27 C off by up to 1 mV.** In `make trim-ends`, a write-back at 27 C and
   1.8 V read within 0.5 mV of the search's offset on 17 of 20 seeds only (worst
-  -0.99 mV, seed 12), while every code matched. The write-back run is settled at its
-  window, and the search run reads about 1 mV higher just after done and stays there to
-  its end. The difference comes from what the search leaves behind, not from the
-  mismatch draw. A rerun of seed 12 with the OTA's filtered vref saved shows that node
-  0.34 mV above vref in the search's window (it rises from 0 after done to 0.50 mV
-  during the scan-out) and at vref in the write-back's, with vref itself 0.22 mV higher
-  in the search. The search's window, right after the half unit is switched off,
-  catches a disturbance that the 0.3 us filter holds. Not fixed yet, listed as
-  writeback_repeat.
+  -0.99 mV, seed 12), while every code matched. Runs of seed 12 with the LO stopped
+  and the filter nodes saved found the cause. The 1 uA timer ramp opened the bypass of
+  the OTA's vref filter 0.77 us after enable at tt, just as the search ended, and the
+  opening switch put 0.5 mV on the filtered vref, which decays with 0.34 us. The
+  search's window caught that step at about 1.7 times its size at if_out, and the
+  write-back's window, 0.25 us earlier after enable, did not. The ramp also spread
+  from 0.56 us (ff_hot, during the search) to about 1.7 us (ss_cold). The timer is now
+  an RC from vdda (0.96 Mohm on 3.6 pF, switched off in power-down), whose release
+  starts 1.3 to 2.8 us after enable over every corner and crossing, after the trim
+  sequence's last offset reading. Row vref_filter_release (bench bypass) holds it.
+  Over the first 12 seeds the repeat then read -0.04 to -0.13 mV.
 * **Record configuration with a pattern for every cell.** The first trim_ends.toml gave
   [library] a pattern for extracted netlists, so every seed failed on an undrawn leaf
   (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as

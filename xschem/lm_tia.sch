@@ -476,11 +476,13 @@ C {lab_pin.sym} 4180 400 0 0 {name=l100 lab=pd}
 C {lab_pin.sym} 4220 430 0 1 {name=l101 lab=vdd1}
 C {lab_pin.sym} 4220 400 0 1 {name=l102 lab=vdda}
 T {std-Vt head switch for the LVT loads, 25 mV drop} 4270 380 0 0 0.2 0.2 {}
-T {REFERENCE FILTER} 4916 -560 0 0 0.3 0.3 {}
-T {vref reaches M2 through its own RC, because the OTA gives vref the noise gain of the high-impedance mirror output.} 4916 -520 0 0 0.2 0.2 {}
-T {The filter sits here at the OTA input, so the route from lm_bias is filtered too and no block gains a port.} 4916 -500 0 0 0.2 0.2 {}
-T {MBYP shorts RFL from enable until the timer ramp trips MDETP and MDETN, so the filter never lags vref while the search strobes.} 4916 -480 0 0 0.2 0.2 {}
-T {It is timed here rather than by the trim logic, because in the field the macro wakes with no search.} 4916 -460 0 0 0.2 0.2 {}
+T {REFERENCE FILTER} 4916 -620 0 0 0.3 0.3 {}
+T {vref reaches M2 through its own RC, because the OTA gives vref the noise gain of the high-impedance mirror output.} 4916 -580 0 0 0.2 0.2 {}
+T {The filter sits here at the OTA input, so the route from lm_bias is filtered too and no block gains a port.} 4916 -560 0 0 0.2 0.2 {}
+T {MBYP shorts RFL from enable until the timer ramp trips MDETP and MDETN, so the filter never lags vref while the search strobes.} 4916 -540 0 0 0.2 0.2 {}
+T {The ramp is an RC from vdda, which starts the release 1.3 us (ff_hot) to 2.7 us (ss_cold) after enable, past the trim search and its scan-out.} 4916 -500 0 0 0.2 0.2 {}
+T {MBYP kicks the filtered vref by about 0.5 mV as it opens, so the release must come after every offset reading of the trim sequence.} 4916 -480 0 0 0.2 0.2 {}
+T {It is timed here rather than by the trim logic, because in the field the macro wakes with no search.} 4916 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
 L=84
 model=res_high_po_0p35
@@ -531,10 +533,19 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 5720 -430 0 1 {name=l115 lab=vdda}
-C {lab_pin.sym} 5680 -400 0 0 {name=l116 lab=pb}
-C {lab_pin.sym} 5720 -370 0 1 {name=l117 lab=timer}
+C {lab_pin.sym} 5680 -400 0 0 {name=l116 lab=pd}
+C {lab_pin.sym} 5720 -370 0 1 {name=l117 lab=timer_top}
 C {lab_pin.sym} 5720 -400 0 1 {name=l118 lab=vdda}
-T {1 uA copy of MPB, so the ramp starts with the TIA bias} 5770 -420 0 0 0.2 0.2 {}
+T {head switch, so RTIM draws nothing in power-down} 5770 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5500 -300 0 0 {name=RTIM
+L=130
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5500 -330 0 1 {name=l150 lab=timer_top}
+C {lab_pin.sym} 5500 -270 0 1 {name=l151 lab=timer}
+C {lab_pin.sym} 5480 -300 0 0 {name=l152 lab=vssa}
+T {0.96 Mohm, RC 3.5 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 -200 0 0 {name=MKT
 W=0.42
 L=0.15
