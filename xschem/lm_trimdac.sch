@@ -14,9 +14,10 @@ C {iopin.sym} -600 -360 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -600 -320 0 0 {name=p8 lab=vssa}
 T {Bit k sinks 2^k units of 2.5 uA. Code bit 1 steers its units to ifp (if_out down), 0 to ifn.} -600 -900 0 0 0.3 0.3 {}
 T {The half unit goes to ifn while half = 1 and to ifp while half = 0: a 2.5 mV step at if_out, half a code.} -600 -860 0 0 0.3 0.3 {}
-T {Every sink is the same 1 um x 4 um nfet_01v8 carrying 1.25 uA, drawn once per half unit so that} -600 -820 0 0 0.3 0.3 {}
-T {the width terms of the corner models shift every one alike. A unit is two of them.} -600 -790 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1400 0 0 0 {name=MREF0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Every sink is the same 1 um x 4 um nfet_01v8 carrying 1.25 uA, so that the width terms of the corner} -600 -820 0 0 0.3 0.3 {}
+T {models shift every one alike. A unit is two of them. Each bit's sinks are one instance with mult, so the kit} -600 -790 0 0 0.3 0.3 {}
+T {draws their mismatch from the total area, and the transient sees 7 sink devices in place of 71.} -600 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 0 0 0 {name=MREF W=1 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,62 +25,6 @@ C {lab_pin.sym} -1380 -30 0 1 {name=l1 lab=ib_dac}
 C {lab_pin.sym} -1420 0 0 0 {name=l2 lab=ib_dac}
 C {lab_pin.sym} -1380 30 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} -1380 0 0 1 {name=l4 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -1240 0 0 0 {name=MREF1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -1220 -30 0 1 {name=l5 lab=ib_dac}
-C {lab_pin.sym} -1260 0 0 0 {name=l6 lab=ib_dac}
-C {lab_pin.sym} -1220 30 0 1 {name=l7 lab=vssa}
-C {lab_pin.sym} -1220 0 0 1 {name=l8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -1080 0 0 0 {name=MREF2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -1060 -30 0 1 {name=l9 lab=ib_dac}
-C {lab_pin.sym} -1100 0 0 0 {name=l10 lab=ib_dac}
-C {lab_pin.sym} -1060 30 0 1 {name=l11 lab=vssa}
-C {lab_pin.sym} -1060 0 0 1 {name=l12 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -920 0 0 0 {name=MREF3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -900 -30 0 1 {name=l13 lab=ib_dac}
-C {lab_pin.sym} -940 0 0 0 {name=l14 lab=ib_dac}
-C {lab_pin.sym} -900 30 0 1 {name=l15 lab=vssa}
-C {lab_pin.sym} -900 0 0 1 {name=l16 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -760 0 0 0 {name=MREF4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -740 -30 0 1 {name=l17 lab=ib_dac}
-C {lab_pin.sym} -780 0 0 0 {name=l18 lab=ib_dac}
-C {lab_pin.sym} -740 30 0 1 {name=l19 lab=vssa}
-C {lab_pin.sym} -740 0 0 1 {name=l20 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MREF5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -580 -30 0 1 {name=l21 lab=ib_dac}
-C {lab_pin.sym} -620 0 0 0 {name=l22 lab=ib_dac}
-C {lab_pin.sym} -580 30 0 1 {name=l23 lab=vssa}
-C {lab_pin.sym} -580 0 0 1 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -440 0 0 0 {name=MREF6 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -420 -30 0 1 {name=l25 lab=ib_dac}
-C {lab_pin.sym} -460 0 0 0 {name=l26 lab=ib_dac}
-C {lab_pin.sym} -420 30 0 1 {name=l27 lab=vssa}
-C {lab_pin.sym} -420 0 0 1 {name=l28 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -280 0 0 0 {name=MREF7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -260 -30 0 1 {name=l29 lab=ib_dac}
-C {lab_pin.sym} -300 0 0 0 {name=l30 lab=ib_dac}
-C {lab_pin.sym} -260 30 0 1 {name=l31 lab=vssa}
-C {lab_pin.sym} -260 0 0 1 {name=l32 lab=vssa}
 T {diode, 8 sinks at 1.25 uA, ib_dac 10 uA} -190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,7 +35,7 @@ C {lab_pin.sym} -420 200 0 0 {name=l34 lab=pd}
 C {lab_pin.sym} -380 230 0 1 {name=l35 lab=vssa}
 C {lab_pin.sym} -380 200 0 1 {name=l36 lab=vssa}
 T {pd pulls the sink gates to vssa} -310 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MS0_0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MS0 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,14 +43,6 @@ C {lab_pin.sym} 20 570 0 1 {name=l37 lab=tail0}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=ib_dac}
 C {lab_pin.sym} 20 630 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 160 600 0 0 {name=MS0_1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 180 570 0 1 {name=l41 lab=tail0}
-C {lab_pin.sym} 140 600 0 0 {name=l42 lab=ib_dac}
-C {lab_pin.sym} 180 630 0 1 {name=l43 lab=vssa}
-C {lab_pin.sym} 180 600 0 1 {name=l44 lab=vssa}
 T {bit 0: 2 sinks, 2.5 uA} 0 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MP0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,7 +95,7 @@ C {lab_pin.sym} 320 -330 0 1 {name=l65 lab=on0}
 C {lab_pin.sym} 280 -300 0 0 {name=l66 lab=off0}
 C {lab_pin.sym} 320 -270 0 1 {name=l67 lab=vssa}
 C {lab_pin.sym} 320 -300 0 1 {name=l68 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MS1_0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MS1 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,30 +103,6 @@ C {lab_pin.sym} 520 570 0 1 {name=l69 lab=tail1}
 C {lab_pin.sym} 480 600 0 0 {name=l70 lab=ib_dac}
 C {lab_pin.sym} 520 630 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 520 600 0 1 {name=l72 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=MS1_1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 680 570 0 1 {name=l73 lab=tail1}
-C {lab_pin.sym} 640 600 0 0 {name=l74 lab=ib_dac}
-C {lab_pin.sym} 680 630 0 1 {name=l75 lab=vssa}
-C {lab_pin.sym} 680 600 0 1 {name=l76 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 820 600 0 0 {name=MS1_2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 840 570 0 1 {name=l77 lab=tail1}
-C {lab_pin.sym} 800 600 0 0 {name=l78 lab=ib_dac}
-C {lab_pin.sym} 840 630 0 1 {name=l79 lab=vssa}
-C {lab_pin.sym} 840 600 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 980 600 0 0 {name=MS1_3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1000 570 0 1 {name=l81 lab=tail1}
-C {lab_pin.sym} 960 600 0 0 {name=l82 lab=ib_dac}
-C {lab_pin.sym} 1000 630 0 1 {name=l83 lab=vssa}
-C {lab_pin.sym} 1000 600 0 1 {name=l84 lab=vssa}
 T {bit 1: 4 sinks, 5 uA} 500 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MP1 W=1 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,7 +152,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l105 lab=on1}
 C {lab_pin.sym} 780 -300 0 0 {name=l106 lab=off1}
 C {lab_pin.sym} 820 -270 0 1 {name=l107 lab=vssa}
 C {lab_pin.sym} 820 -300 0 1 {name=l108 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS2_0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS2 W=1 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -247,62 +160,6 @@ C {lab_pin.sym} 1020 570 0 1 {name=l109 lab=tail2}
 C {lab_pin.sym} 980 600 0 0 {name=l110 lab=ib_dac}
 C {lab_pin.sym} 1020 630 0 1 {name=l111 lab=vssa}
 C {lab_pin.sym} 1020 600 0 1 {name=l112 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 600 0 0 {name=MS2_1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 570 0 1 {name=l113 lab=tail2}
-C {lab_pin.sym} 1140 600 0 0 {name=l114 lab=ib_dac}
-C {lab_pin.sym} 1180 630 0 1 {name=l115 lab=vssa}
-C {lab_pin.sym} 1180 600 0 1 {name=l116 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 600 0 0 {name=MS2_2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1340 570 0 1 {name=l117 lab=tail2}
-C {lab_pin.sym} 1300 600 0 0 {name=l118 lab=ib_dac}
-C {lab_pin.sym} 1340 630 0 1 {name=l119 lab=vssa}
-C {lab_pin.sym} 1340 600 0 1 {name=l120 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 600 0 0 {name=MS2_3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1500 570 0 1 {name=l121 lab=tail2}
-C {lab_pin.sym} 1460 600 0 0 {name=l122 lab=ib_dac}
-C {lab_pin.sym} 1500 630 0 1 {name=l123 lab=vssa}
-C {lab_pin.sym} 1500 600 0 1 {name=l124 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=MS2_4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 720 0 1 {name=l125 lab=tail2}
-C {lab_pin.sym} 980 750 0 0 {name=l126 lab=ib_dac}
-C {lab_pin.sym} 1020 780 0 1 {name=l127 lab=vssa}
-C {lab_pin.sym} 1020 750 0 1 {name=l128 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 750 0 0 {name=MS2_5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 720 0 1 {name=l129 lab=tail2}
-C {lab_pin.sym} 1140 750 0 0 {name=l130 lab=ib_dac}
-C {lab_pin.sym} 1180 780 0 1 {name=l131 lab=vssa}
-C {lab_pin.sym} 1180 750 0 1 {name=l132 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 750 0 0 {name=MS2_6 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1340 720 0 1 {name=l133 lab=tail2}
-C {lab_pin.sym} 1300 750 0 0 {name=l134 lab=ib_dac}
-C {lab_pin.sym} 1340 780 0 1 {name=l135 lab=vssa}
-C {lab_pin.sym} 1340 750 0 1 {name=l136 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 750 0 0 {name=MS2_7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1500 720 0 1 {name=l137 lab=tail2}
-C {lab_pin.sym} 1460 750 0 0 {name=l138 lab=ib_dac}
-C {lab_pin.sym} 1500 780 0 1 {name=l139 lab=vssa}
-C {lab_pin.sym} 1500 750 0 1 {name=l140 lab=vssa}
 T {bit 2: 8 sinks, 10 uA} 1000 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=MP2 W=2 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -352,7 +209,7 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l161 lab=on2}
 C {lab_pin.sym} 1280 -300 0 0 {name=l162 lab=off2}
 C {lab_pin.sym} 1320 -270 0 1 {name=l163 lab=vssa}
 C {lab_pin.sym} 1320 -300 0 1 {name=l164 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS3_0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS3 W=1 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -360,126 +217,6 @@ C {lab_pin.sym} 1520 570 0 1 {name=l165 lab=tail3}
 C {lab_pin.sym} 1480 600 0 0 {name=l166 lab=ib_dac}
 C {lab_pin.sym} 1520 630 0 1 {name=l167 lab=vssa}
 C {lab_pin.sym} 1520 600 0 1 {name=l168 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 600 0 0 {name=MS3_1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1680 570 0 1 {name=l169 lab=tail3}
-C {lab_pin.sym} 1640 600 0 0 {name=l170 lab=ib_dac}
-C {lab_pin.sym} 1680 630 0 1 {name=l171 lab=vssa}
-C {lab_pin.sym} 1680 600 0 1 {name=l172 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=MS3_2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 570 0 1 {name=l173 lab=tail3}
-C {lab_pin.sym} 1800 600 0 0 {name=l174 lab=ib_dac}
-C {lab_pin.sym} 1840 630 0 1 {name=l175 lab=vssa}
-C {lab_pin.sym} 1840 600 0 1 {name=l176 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 600 0 0 {name=MS3_3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 570 0 1 {name=l177 lab=tail3}
-C {lab_pin.sym} 1960 600 0 0 {name=l178 lab=ib_dac}
-C {lab_pin.sym} 2000 630 0 1 {name=l179 lab=vssa}
-C {lab_pin.sym} 2000 600 0 1 {name=l180 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=MS3_4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 720 0 1 {name=l181 lab=tail3}
-C {lab_pin.sym} 1480 750 0 0 {name=l182 lab=ib_dac}
-C {lab_pin.sym} 1520 780 0 1 {name=l183 lab=vssa}
-C {lab_pin.sym} 1520 750 0 1 {name=l184 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 750 0 0 {name=MS3_5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1680 720 0 1 {name=l185 lab=tail3}
-C {lab_pin.sym} 1640 750 0 0 {name=l186 lab=ib_dac}
-C {lab_pin.sym} 1680 780 0 1 {name=l187 lab=vssa}
-C {lab_pin.sym} 1680 750 0 1 {name=l188 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 750 0 0 {name=MS3_6 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 720 0 1 {name=l189 lab=tail3}
-C {lab_pin.sym} 1800 750 0 0 {name=l190 lab=ib_dac}
-C {lab_pin.sym} 1840 780 0 1 {name=l191 lab=vssa}
-C {lab_pin.sym} 1840 750 0 1 {name=l192 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 750 0 0 {name=MS3_7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 720 0 1 {name=l193 lab=tail3}
-C {lab_pin.sym} 1960 750 0 0 {name=l194 lab=ib_dac}
-C {lab_pin.sym} 2000 780 0 1 {name=l195 lab=vssa}
-C {lab_pin.sym} 2000 750 0 1 {name=l196 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MS3_8 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 870 0 1 {name=l197 lab=tail3}
-C {lab_pin.sym} 1480 900 0 0 {name=l198 lab=ib_dac}
-C {lab_pin.sym} 1520 930 0 1 {name=l199 lab=vssa}
-C {lab_pin.sym} 1520 900 0 1 {name=l200 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 900 0 0 {name=MS3_9 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1680 870 0 1 {name=l201 lab=tail3}
-C {lab_pin.sym} 1640 900 0 0 {name=l202 lab=ib_dac}
-C {lab_pin.sym} 1680 930 0 1 {name=l203 lab=vssa}
-C {lab_pin.sym} 1680 900 0 1 {name=l204 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 900 0 0 {name=MS3_10 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 870 0 1 {name=l205 lab=tail3}
-C {lab_pin.sym} 1800 900 0 0 {name=l206 lab=ib_dac}
-C {lab_pin.sym} 1840 930 0 1 {name=l207 lab=vssa}
-C {lab_pin.sym} 1840 900 0 1 {name=l208 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 900 0 0 {name=MS3_11 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 870 0 1 {name=l209 lab=tail3}
-C {lab_pin.sym} 1960 900 0 0 {name=l210 lab=ib_dac}
-C {lab_pin.sym} 2000 930 0 1 {name=l211 lab=vssa}
-C {lab_pin.sym} 2000 900 0 1 {name=l212 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1050 0 0 {name=MS3_12 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1020 0 1 {name=l213 lab=tail3}
-C {lab_pin.sym} 1480 1050 0 0 {name=l214 lab=ib_dac}
-C {lab_pin.sym} 1520 1080 0 1 {name=l215 lab=vssa}
-C {lab_pin.sym} 1520 1050 0 1 {name=l216 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1050 0 0 {name=MS3_13 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1680 1020 0 1 {name=l217 lab=tail3}
-C {lab_pin.sym} 1640 1050 0 0 {name=l218 lab=ib_dac}
-C {lab_pin.sym} 1680 1080 0 1 {name=l219 lab=vssa}
-C {lab_pin.sym} 1680 1050 0 1 {name=l220 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1050 0 0 {name=MS3_14 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 1020 0 1 {name=l221 lab=tail3}
-C {lab_pin.sym} 1800 1050 0 0 {name=l222 lab=ib_dac}
-C {lab_pin.sym} 1840 1080 0 1 {name=l223 lab=vssa}
-C {lab_pin.sym} 1840 1050 0 1 {name=l224 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1050 0 0 {name=MS3_15 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 1020 0 1 {name=l225 lab=tail3}
-C {lab_pin.sym} 1960 1050 0 0 {name=l226 lab=ib_dac}
-C {lab_pin.sym} 2000 1080 0 1 {name=l227 lab=vssa}
-C {lab_pin.sym} 2000 1050 0 1 {name=l228 lab=vssa}
 T {bit 3: 16 sinks, 20 uA} 1500 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MP3 W=4 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -529,7 +266,7 @@ C {lab_pin.sym} 1820 -330 0 1 {name=l249 lab=on3}
 C {lab_pin.sym} 1780 -300 0 0 {name=l250 lab=off3}
 C {lab_pin.sym} 1820 -270 0 1 {name=l251 lab=vssa}
 C {lab_pin.sym} 1820 -300 0 1 {name=l252 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MS4_0 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MS4 W=1 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -537,254 +274,6 @@ C {lab_pin.sym} 2020 570 0 1 {name=l253 lab=tail4}
 C {lab_pin.sym} 1980 600 0 0 {name=l254 lab=ib_dac}
 C {lab_pin.sym} 2020 630 0 1 {name=l255 lab=vssa}
 C {lab_pin.sym} 2020 600 0 1 {name=l256 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 600 0 0 {name=MS4_1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 570 0 1 {name=l257 lab=tail4}
-C {lab_pin.sym} 2140 600 0 0 {name=l258 lab=ib_dac}
-C {lab_pin.sym} 2180 630 0 1 {name=l259 lab=vssa}
-C {lab_pin.sym} 2180 600 0 1 {name=l260 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 600 0 0 {name=MS4_2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 570 0 1 {name=l261 lab=tail4}
-C {lab_pin.sym} 2300 600 0 0 {name=l262 lab=ib_dac}
-C {lab_pin.sym} 2340 630 0 1 {name=l263 lab=vssa}
-C {lab_pin.sym} 2340 600 0 1 {name=l264 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 600 0 0 {name=MS4_3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 570 0 1 {name=l265 lab=tail4}
-C {lab_pin.sym} 2460 600 0 0 {name=l266 lab=ib_dac}
-C {lab_pin.sym} 2500 630 0 1 {name=l267 lab=vssa}
-C {lab_pin.sym} 2500 600 0 1 {name=l268 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=MS4_4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 720 0 1 {name=l269 lab=tail4}
-C {lab_pin.sym} 1980 750 0 0 {name=l270 lab=ib_dac}
-C {lab_pin.sym} 2020 780 0 1 {name=l271 lab=vssa}
-C {lab_pin.sym} 2020 750 0 1 {name=l272 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 750 0 0 {name=MS4_5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 720 0 1 {name=l273 lab=tail4}
-C {lab_pin.sym} 2140 750 0 0 {name=l274 lab=ib_dac}
-C {lab_pin.sym} 2180 780 0 1 {name=l275 lab=vssa}
-C {lab_pin.sym} 2180 750 0 1 {name=l276 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 750 0 0 {name=MS4_6 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 720 0 1 {name=l277 lab=tail4}
-C {lab_pin.sym} 2300 750 0 0 {name=l278 lab=ib_dac}
-C {lab_pin.sym} 2340 780 0 1 {name=l279 lab=vssa}
-C {lab_pin.sym} 2340 750 0 1 {name=l280 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 750 0 0 {name=MS4_7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 720 0 1 {name=l281 lab=tail4}
-C {lab_pin.sym} 2460 750 0 0 {name=l282 lab=ib_dac}
-C {lab_pin.sym} 2500 780 0 1 {name=l283 lab=vssa}
-C {lab_pin.sym} 2500 750 0 1 {name=l284 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MS4_8 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 870 0 1 {name=l285 lab=tail4}
-C {lab_pin.sym} 1980 900 0 0 {name=l286 lab=ib_dac}
-C {lab_pin.sym} 2020 930 0 1 {name=l287 lab=vssa}
-C {lab_pin.sym} 2020 900 0 1 {name=l288 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 900 0 0 {name=MS4_9 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 870 0 1 {name=l289 lab=tail4}
-C {lab_pin.sym} 2140 900 0 0 {name=l290 lab=ib_dac}
-C {lab_pin.sym} 2180 930 0 1 {name=l291 lab=vssa}
-C {lab_pin.sym} 2180 900 0 1 {name=l292 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 900 0 0 {name=MS4_10 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 870 0 1 {name=l293 lab=tail4}
-C {lab_pin.sym} 2300 900 0 0 {name=l294 lab=ib_dac}
-C {lab_pin.sym} 2340 930 0 1 {name=l295 lab=vssa}
-C {lab_pin.sym} 2340 900 0 1 {name=l296 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 900 0 0 {name=MS4_11 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 870 0 1 {name=l297 lab=tail4}
-C {lab_pin.sym} 2460 900 0 0 {name=l298 lab=ib_dac}
-C {lab_pin.sym} 2500 930 0 1 {name=l299 lab=vssa}
-C {lab_pin.sym} 2500 900 0 1 {name=l300 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1050 0 0 {name=MS4_12 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1020 0 1 {name=l301 lab=tail4}
-C {lab_pin.sym} 1980 1050 0 0 {name=l302 lab=ib_dac}
-C {lab_pin.sym} 2020 1080 0 1 {name=l303 lab=vssa}
-C {lab_pin.sym} 2020 1050 0 1 {name=l304 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1050 0 0 {name=MS4_13 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 1020 0 1 {name=l305 lab=tail4}
-C {lab_pin.sym} 2140 1050 0 0 {name=l306 lab=ib_dac}
-C {lab_pin.sym} 2180 1080 0 1 {name=l307 lab=vssa}
-C {lab_pin.sym} 2180 1050 0 1 {name=l308 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1050 0 0 {name=MS4_14 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 1020 0 1 {name=l309 lab=tail4}
-C {lab_pin.sym} 2300 1050 0 0 {name=l310 lab=ib_dac}
-C {lab_pin.sym} 2340 1080 0 1 {name=l311 lab=vssa}
-C {lab_pin.sym} 2340 1050 0 1 {name=l312 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1050 0 0 {name=MS4_15 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 1020 0 1 {name=l313 lab=tail4}
-C {lab_pin.sym} 2460 1050 0 0 {name=l314 lab=ib_dac}
-C {lab_pin.sym} 2500 1080 0 1 {name=l315 lab=vssa}
-C {lab_pin.sym} 2500 1050 0 1 {name=l316 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MS4_16 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1170 0 1 {name=l317 lab=tail4}
-C {lab_pin.sym} 1980 1200 0 0 {name=l318 lab=ib_dac}
-C {lab_pin.sym} 2020 1230 0 1 {name=l319 lab=vssa}
-C {lab_pin.sym} 2020 1200 0 1 {name=l320 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1200 0 0 {name=MS4_17 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 1170 0 1 {name=l321 lab=tail4}
-C {lab_pin.sym} 2140 1200 0 0 {name=l322 lab=ib_dac}
-C {lab_pin.sym} 2180 1230 0 1 {name=l323 lab=vssa}
-C {lab_pin.sym} 2180 1200 0 1 {name=l324 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1200 0 0 {name=MS4_18 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 1170 0 1 {name=l325 lab=tail4}
-C {lab_pin.sym} 2300 1200 0 0 {name=l326 lab=ib_dac}
-C {lab_pin.sym} 2340 1230 0 1 {name=l327 lab=vssa}
-C {lab_pin.sym} 2340 1200 0 1 {name=l328 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1200 0 0 {name=MS4_19 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 1170 0 1 {name=l329 lab=tail4}
-C {lab_pin.sym} 2460 1200 0 0 {name=l330 lab=ib_dac}
-C {lab_pin.sym} 2500 1230 0 1 {name=l331 lab=vssa}
-C {lab_pin.sym} 2500 1200 0 1 {name=l332 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1350 0 0 {name=MS4_20 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1320 0 1 {name=l333 lab=tail4}
-C {lab_pin.sym} 1980 1350 0 0 {name=l334 lab=ib_dac}
-C {lab_pin.sym} 2020 1380 0 1 {name=l335 lab=vssa}
-C {lab_pin.sym} 2020 1350 0 1 {name=l336 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1350 0 0 {name=MS4_21 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 1320 0 1 {name=l337 lab=tail4}
-C {lab_pin.sym} 2140 1350 0 0 {name=l338 lab=ib_dac}
-C {lab_pin.sym} 2180 1380 0 1 {name=l339 lab=vssa}
-C {lab_pin.sym} 2180 1350 0 1 {name=l340 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1350 0 0 {name=MS4_22 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 1320 0 1 {name=l341 lab=tail4}
-C {lab_pin.sym} 2300 1350 0 0 {name=l342 lab=ib_dac}
-C {lab_pin.sym} 2340 1380 0 1 {name=l343 lab=vssa}
-C {lab_pin.sym} 2340 1350 0 1 {name=l344 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1350 0 0 {name=MS4_23 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 1320 0 1 {name=l345 lab=tail4}
-C {lab_pin.sym} 2460 1350 0 0 {name=l346 lab=ib_dac}
-C {lab_pin.sym} 2500 1380 0 1 {name=l347 lab=vssa}
-C {lab_pin.sym} 2500 1350 0 1 {name=l348 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MS4_24 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1470 0 1 {name=l349 lab=tail4}
-C {lab_pin.sym} 1980 1500 0 0 {name=l350 lab=ib_dac}
-C {lab_pin.sym} 2020 1530 0 1 {name=l351 lab=vssa}
-C {lab_pin.sym} 2020 1500 0 1 {name=l352 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1500 0 0 {name=MS4_25 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 1470 0 1 {name=l353 lab=tail4}
-C {lab_pin.sym} 2140 1500 0 0 {name=l354 lab=ib_dac}
-C {lab_pin.sym} 2180 1530 0 1 {name=l355 lab=vssa}
-C {lab_pin.sym} 2180 1500 0 1 {name=l356 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1500 0 0 {name=MS4_26 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 1470 0 1 {name=l357 lab=tail4}
-C {lab_pin.sym} 2300 1500 0 0 {name=l358 lab=ib_dac}
-C {lab_pin.sym} 2340 1530 0 1 {name=l359 lab=vssa}
-C {lab_pin.sym} 2340 1500 0 1 {name=l360 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1500 0 0 {name=MS4_27 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 1470 0 1 {name=l361 lab=tail4}
-C {lab_pin.sym} 2460 1500 0 0 {name=l362 lab=ib_dac}
-C {lab_pin.sym} 2500 1530 0 1 {name=l363 lab=vssa}
-C {lab_pin.sym} 2500 1500 0 1 {name=l364 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1650 0 0 {name=MS4_28 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1620 0 1 {name=l365 lab=tail4}
-C {lab_pin.sym} 1980 1650 0 0 {name=l366 lab=ib_dac}
-C {lab_pin.sym} 2020 1680 0 1 {name=l367 lab=vssa}
-C {lab_pin.sym} 2020 1650 0 1 {name=l368 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1650 0 0 {name=MS4_29 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 1620 0 1 {name=l369 lab=tail4}
-C {lab_pin.sym} 2140 1650 0 0 {name=l370 lab=ib_dac}
-C {lab_pin.sym} 2180 1680 0 1 {name=l371 lab=vssa}
-C {lab_pin.sym} 2180 1650 0 1 {name=l372 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1650 0 0 {name=MS4_30 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2340 1620 0 1 {name=l373 lab=tail4}
-C {lab_pin.sym} 2300 1650 0 0 {name=l374 lab=ib_dac}
-C {lab_pin.sym} 2340 1680 0 1 {name=l375 lab=vssa}
-C {lab_pin.sym} 2340 1650 0 1 {name=l376 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1650 0 0 {name=MS4_31 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2500 1620 0 1 {name=l377 lab=tail4}
-C {lab_pin.sym} 2460 1650 0 0 {name=l378 lab=ib_dac}
-C {lab_pin.sym} 2500 1680 0 1 {name=l379 lab=vssa}
-C {lab_pin.sym} 2500 1650 0 1 {name=l380 lab=vssa}
 T {bit 4: 32 sinks, 40 uA} 2000 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=MP4 W=8 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
