@@ -21,10 +21,12 @@ acosim [clk d_rst_n d_start d_comp d_scan_en d_scan_load d_scan_in d_pd]
 
 * OUTPUT BRIDGES
 adac [d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_comp_clk d_done d_scan_out]
-+ [a_code4 a_code3 a_code2 a_code1 a_code0 a_half a_comp_clk a_done a_scan_out] lm_trim_dac
++ [a_code4 a_code3 a_code2 a_code1 a_code0 a_half a_comp_clk done scan_out] lm_trim_dac
 .model lm_trim_dac dac_bridge out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=150p t_fall=150p
 
 * OUTPUT CELLS
+* Only the lines into the DAC and the comparator pass kit cells; done and scan_out go to
+* the tester and leave the bridge directly.
 xcode4 a_code4 vssa vssa vddd vddd code4 sky130_fd_sc_hd__buf_2
 xcode3 a_code3 vssa vssa vddd vddd code3 sky130_fd_sc_hd__buf_2
 xcode2 a_code2 vssa vssa vddd vddd code2 sky130_fd_sc_hd__buf_2
@@ -32,6 +34,4 @@ xcode1 a_code1 vssa vssa vddd vddd code1 sky130_fd_sc_hd__buf_2
 xcode0 a_code0 vssa vssa vddd vddd code0 sky130_fd_sc_hd__buf_2
 xhalf a_half vssa vssa vddd vddd half sky130_fd_sc_hd__buf_2
 xcomp_clk a_comp_clk vssa vssa vddd vddd comp_clk sky130_fd_sc_hd__buf_2
-xdone a_done vssa vssa vddd vddd done sky130_fd_sc_hd__buf_2
-xscan_out a_scan_out vssa vssa vddd vddd scan_out sky130_fd_sc_hd__buf_2
 .ends lm_trim_cosim

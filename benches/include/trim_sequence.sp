@@ -1,6 +1,6 @@
 * PRODUCTION TRIM SEQUENCE
-* lm_trim runs in d_cosim and drives the macro through kit cells. The pulses on rst_n,
-* pd, start and scan_en pass kit buffers first, so they arrive with real edges.
+* lm_trim runs in d_cosim and drives the macro through kit cells. pd passes a kit buffer,
+* so the macro sees a real edge. The other controls reach only the logic's input bridges.
 *   t_enable  pd falls, after a 30 ns low pulse on rst_n
 *   t_start   one-clock start pulse, then ten clocks of search
 *   t_scan    six scan clocks, read out on scan_out; with scan_load high the five
@@ -17,16 +17,11 @@ aclk clk_rate clk clock_40m
 + rise_delay=20p fall_delay=20p)
 
 * CONTROLS
-vrst rst_src 0 pwl(0 {vddd} 10n {vddd} 10.1n 0 40n 0 40.1n {vddd})
+vrst rst_n 0 pwl(0 {vddd} 10n {vddd} 10.1n 0 40n 0 40.1n {vddd})
 vpd pd_src 0 pwl(0 {vddd} {t_enable} {vddd} {t_enable+0.1n} 0)
-vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+0.1n} {vddd} {t_start+tclk} {vddd} {t_start+tclk+0.1n} 0)
-vscan scan_src 0 pwl(0 0 {t_scan} 0 {t_scan+0.1n} {vddd} {t_scan+6*tclk} {vddd} {t_scan+6*tclk+0.1n} 0)
-xbrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
+vstart start 0 pwl(0 0 {t_start} 0 {t_start+0.1n} {vddd} {t_start+tclk} {vddd} {t_start+tclk+0.1n} 0)
+vscan scan_en 0 pwl(0 0 {t_scan} 0 {t_scan+0.1n} {vddd} {t_scan+6*tclk} {vddd} {t_scan+6*tclk+0.1n} 0)
 xbpd pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
-xbstart start_src 0 0 vddd vddd start sky130_fd_sc_hd__buf_2
-xbscan scan_src 0 0 vddd vddd scan_en sky130_fd_sc_hd__buf_2
-xbload load_src 0 0 vddd vddd scan_load sky130_fd_sc_hd__buf_2
-xbin scan_in_src 0 0 vddd vddd scan_in sky130_fd_sc_hd__buf_2
 
 * SCAN WRITE
 * scan_load stays high one clock past scan_en, for the store edge. Bit k of the word is
@@ -40,8 +35,8 @@ xbin scan_in_src 0 0 vddd vddd scan_in sky130_fd_sc_hd__buf_2
 .param bit1={vddd*(floor(scan_word/2) - 2*floor(scan_word/4))}
 .param bit0={vddd*(scan_word - 2*floor(scan_word/2))}
 .param t_bit={t_scan + 5n + 0.3*tclk}
-vload load_src 0 pwl(0 0 {t_scan} 0 {t_scan+1n} {level_load} {t_scan+7*tclk} {level_load} {t_scan+7*tclk+1n} 0)
-vscan_in scan_in_src 0 pwl(0 0 {t_bit} 0 {t_bit+1n} {bit4}
+vload scan_load 0 pwl(0 0 {t_scan} 0 {t_scan+1n} {level_load} {t_scan+7*tclk} {level_load} {t_scan+7*tclk+1n} 0)
+vscan_in scan_in 0 pwl(0 0 {t_bit} 0 {t_bit+1n} {bit4}
 + {t_bit+tclk} {bit4} {t_bit+tclk+1n} {bit3}
 + {t_bit+2*tclk} {bit3} {t_bit+2*tclk+1n} {bit2}
 + {t_bit+3*tclk} {bit2} {t_bit+3*tclk+1n} {bit1}
