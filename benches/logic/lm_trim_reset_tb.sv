@@ -4,42 +4,11 @@
 
 module lm_trim_reset_tb;
 
-  localparam real        CLOCK_NS    = 25.0;   // 40 MHz
   localparam int         CLOCK_LIMIT = 2000;   // simulated time bound, 50 us
+  localparam string      RUN_NAME    = "test";
   localparam logic [4:0] MID_SCALE   = 5'b10000;
 
-  logic clk = 1'b0;
-  logic rst_n;
-  logic start;
-  logic comp_out;
-  logic scan_en;
-  logic scan_load;
-  logic scan_in;
-  logic pd;
-
-  logic [4:0] code;
-  logic       half;
-  logic       comp_clk;
-  logic       done;
-  logic       scan_out;
-
-  lm_trim trim (
-      .clk(clk), .rst_n(rst_n), .start(start), .comp_out(comp_out), .scan_en(scan_en),
-      .scan_load(scan_load), .scan_in(scan_in), .pd(pd), .code(code), .half(half),
-      .comp_clk(comp_clk), .done(done), .scan_out(scan_out)
-  );
-
-  // CLOCK AND BOUND
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
-  int clocks = 0;
-  always @(posedge clk) begin
-    clocks++;
-    if (clocks > CLOCK_LIMIT) begin
-      $display("stopped at the clock limit (%0d clocks) before the end of the test", CLOCK_LIMIT);
-      $finish;
-    end
-  end
+`include "lm_trim_harness.svh"
 
   // CHECK
   // Every output bit that reads x or z counts once, and a known code other than
@@ -63,11 +32,6 @@ module lm_trim_reset_tb;
       unknown++;
       $display("wrong code %b %s, expected 10000, counted as an unknown output", code, phase);
     end
-  endtask
-
-  task automatic tick(input int count = 1);
-    repeat (count) @(posedge clk);
-    #1;
   endtask
 
   // SEQUENCE

@@ -4,11 +4,11 @@
 
 module lm_trim_residual_tb;
 
-  localparam real CLOCK_NS      = 25.0;   // 40 MHz
-  localparam int  CLOCK_LIMIT   = 100000; // simulated time bound, 2.5 ms
-  localparam int  SETTLE_CLOCKS = 40;
-  localparam int  WAKE_CLOCKS   = 160;
-  localparam int  SEARCH_LIMIT  = 40;     // clocks a search may take before it is called stuck
+  localparam int    CLOCK_LIMIT   = 100000;  // simulated time bound, 2.5 ms
+  localparam string RUN_NAME      = "sweep";
+  localparam int    SETTLE_CLOCKS = 40;
+  localparam int    WAKE_CLOCKS   = 160;
+  localparam int    SEARCH_LIMIT  = 40;      // clocks a search may take before it is called stuck
 
   // SWEEP
   // From sweep_start_v up in sweep_increment_v, over two DAC steps unless
@@ -17,55 +17,9 @@ module lm_trim_residual_tb;
   real sweep_increment_v = 0.2e-3;
   int  sweep_points      = 0;
 
-  real vdda = 1.8;
-  real vssa = 0.0;
-  real vddd = 1.8;
-  real rf_in = 0.0;
-  real lo_p = 0.0;
-  real lo_n = 0.0;
-
-  logic clk       = 1'b0;
-  logic rst_n     = 1'b0;
-  logic start     = 1'b0;
-  logic scan_en   = 1'b0;
-  logic scan_load = 1'b0;
-  logic scan_in   = 1'b0;
-  logic pd        = 1'b1;
-
-  logic [4:0] code;
-  logic       half;
-  logic       comp_clk;
-  logic       comp_out;
-  logic       done;
-  logic       scan_out;
-  real        if_out;
-
-  lm_trim trim (
-      .clk(clk), .rst_n(rst_n), .start(start), .comp_out(comp_out), .scan_en(scan_en),
-      .scan_load(scan_load), .scan_in(scan_in), .pd(pd), .code(code), .half(half),
-      .comp_clk(comp_clk), .done(done), .scan_out(scan_out)
-  );
-
-  lm_model model (
-      .rf_in(rf_in), .lo_p(lo_p), .lo_n(lo_n), .if_out(if_out), .code(code), .half(half),
-      .comp_clk(comp_clk), .comp_out(comp_out), .pd(pd), .vdda(vdda), .vssa(vssa), .vddd(vddd)
-  );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
-  int clocks = 0;
-  always @(posedge clk) begin
-    clocks++;
-    if (clocks > CLOCK_LIMIT) begin
-      $display("stopped at the clock limit (%0d clocks) before the end of the sweep", CLOCK_LIMIT);
-      $finish;
-    end
-  end
-
-  task automatic tick(input int count = 1);
-    repeat (count) @(posedge clk);
-    #1;
-  endtask
+`define LM_TRIM_WITH_MODEL
+`include "lm_trim_harness.svh"
+`undef LM_TRIM_WITH_MODEL
 
   initial begin
     real offset;

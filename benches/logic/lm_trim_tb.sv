@@ -4,8 +4,8 @@
 
 module lm_trim_tb;
 
-  localparam real        CLOCK_NS      = 25.0;     // 40 MHz
   localparam int         CLOCK_LIMIT   = 40000;    // simulated time bound, 1 ms
+  localparam string      RUN_NAME      = "checks";
   localparam int         SEARCH_CLOCKS = 10;
   localparam int         BITS          = 5;
   localparam int         SETTLE_CLOCKS = 40;       // after an offset or code change
@@ -24,53 +24,9 @@ module lm_trim_tb;
   real        THROUGH_PD_V [3]         = '{0.0177, -0.0581, 0.0502};
   logic [4:0] PD_WORDS [2]             = '{5'b11001, 5'b00011};
 
-  // SUPPLIES AND CONTROLS
-  real vdda = 1.8;
-  real vssa = 0.0;
-  real vddd = 1.8;
-  real rf_in = 0.0;
-  real lo_p = 0.0;
-  real lo_n = 0.0;
-
-  logic clk       = 1'b0;
-  logic rst_n     = 1'b0;
-  logic start     = 1'b0;
-  logic scan_en   = 1'b0;
-  logic scan_load = 1'b0;
-  logic scan_in   = 1'b0;
-  logic pd        = 1'b1;
-
-  logic [4:0] code;
-  logic       half;
-  logic       comp_clk;
-  logic       comp_out;
-  logic       done;
-  logic       scan_out;
-  real        if_out;
-
-  // DESIGN AND MODEL
-  lm_trim trim (
-      .clk(clk), .rst_n(rst_n), .start(start), .comp_out(comp_out), .scan_en(scan_en),
-      .scan_load(scan_load), .scan_in(scan_in), .pd(pd), .code(code), .half(half),
-      .comp_clk(comp_clk), .done(done), .scan_out(scan_out)
-  );
-
-  lm_model model (
-      .rf_in(rf_in), .lo_p(lo_p), .lo_n(lo_n), .if_out(if_out), .code(code), .half(half),
-      .comp_clk(comp_clk), .comp_out(comp_out), .pd(pd), .vdda(vdda), .vssa(vssa), .vddd(vddd)
-  );
-
-  // CLOCK AND BOUND
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
-  int clocks = 0;
-  always @(posedge clk) begin
-    clocks++;
-    if (clocks > CLOCK_LIMIT) begin
-      $display("stopped at the clock limit (%0d clocks) before the end of the checks", CLOCK_LIMIT);
-      $finish;
-    end
-  end
+`define LM_TRIM_WITH_MODEL
+`include "lm_trim_harness.svh"
+`undef LM_TRIM_WITH_MODEL
 
   int strobes = 0;
   always @(posedge comp_clk) strobes++;
@@ -122,12 +78,6 @@ module lm_trim_tb;
   endfunction
 
   // STEPS
-  // Each returns 1 ns after a rising clock edge, so stimulus set next is clear of both edges.
-  task automatic tick(input int count = 1);
-    repeat (count) @(posedge clk);
-    #1;
-  endtask
-
   // Search from a start pulse, with a second start pulse at clock restart_at when
   // restart_at > 0. Checks the length, the strobes and the half unit.
   task automatic run_search(input string name, input int restart_at, input bit hold_start);

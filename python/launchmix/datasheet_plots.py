@@ -87,6 +87,20 @@ def power_sweep(record):
     return rows
 
 
+def save_plot(figure, axes, path, xlabel, ylabel, title, legend_size=8, which="major"):
+    """Labels, grid and legend of a plot, then its PNG file."""
+    import matplotlib.pyplot as plt
+
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which=which, alpha=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_all(run, out, record, label):
     import matplotlib
 
@@ -101,14 +115,8 @@ def plot_all(run, out, record, label):
         frequency, gain = if_response(run, corner)
         axes.semilogx(frequency, gain, marker="o", label=corner)
     axes.axhline(6, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title(f"Gain against IF frequency ({label})", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "gain_if.png", dpi=100)
-    plt.close(figure)
+    save_plot(figure, axes, out / "gain_if.png", "IF frequency (MHz)", "Conversion gain (dB)",
+              f"Gain against IF frequency ({label})", which="both")
 
     # S11
     figure, axes = plt.subplots(figsize=SIZE)
@@ -117,14 +125,7 @@ def plot_all(run, out, record, label):
         axes.plot(frequency, s11, label=corner)
     axes.axhline(-9, color="grey", linestyle=":", linewidth=1)
     axes.axvspan(2.35, 2.55, color="grey", alpha=0.1)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("S11 (dB)")
-    axes.set_title(f"Input match, quad static ({label})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "s11.png", dpi=100)
-    plt.close(figure)
+    save_plot(figure, axes, out / "s11.png", "Frequency (GHz)", "S11 (dB)", f"Input match, quad static ({label})")
 
     # OFFSET BEFORE AND AFTER TRIM
     before = sample_rows(run, "offset_untrimmed")
@@ -137,15 +138,9 @@ def plot_all(run, out, record, label):
     axes.plot(samples, [after[s] for s in samples], "s", label="after trim")
     for limit in (-20, 20):
         axes.axhline(limit, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("Mismatch seed")
-    axes.set_ylabel("IF offset (mV)")
     axes.set_xticks(samples[::2])
-    axes.set_title(f"Offset over the seeds at tt ({label})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "offset_trim.png", dpi=100)
-    plt.close(figure)
+    save_plot(figure, axes, out / "offset_trim.png", "Mismatch seed", "IF offset (mV)",
+              f"Offset over the seeds at tt ({label})")
 
     # GAIN AGAINST RF POWER
     if record is not None:
@@ -157,14 +152,8 @@ def plot_all(run, out, record, label):
                 if points:
                     power, gain = np.array(points).T
                     axes.plot(power, gain, style, color=f"C{index}", label=f"{corner} {source}")
-        axes.set_xlabel("RF power (dBm)")
-        axes.set_ylabel("Conversion gain (dB)")
-        axes.set_title("Gain against RF power (power-sweep record)", fontsize=9)
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
-        figure.tight_layout()
-        figure.savefig(out / "gain_power.png", dpi=100)
-        plt.close(figure)
+        save_plot(figure, axes, out / "gain_power.png", "RF power (dBm)", "Conversion gain (dB)",
+                  "Gain against RF power (power-sweep record)", legend_size=7)
 
 
 def main(argv=None):

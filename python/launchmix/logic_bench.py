@@ -45,7 +45,7 @@ def reported_lines(text):
 def run_testbench(folder, top, bench, names):
     executable = folder / f"{top}.vvp"
     compile_log = folder / f"{top}.compile.log"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(executable), bench, *SOURCES]
+    command = ["iverilog", "-g2012", "-I", "benches/logic", "-s", top, "-o", str(executable), bench, *SOURCES]
     with open(compile_log, "w") as log:
         status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:

@@ -84,20 +84,23 @@ def text_level(value, unit="dB"):
     return "none in the sweep" if value is None else f"{value:.1f} {unit}m"
 
 
+def record_start(logs, values, condition, title, intro):
+    """Model figures and transistor gains by corner, and the record's lines before the first corner."""
+    corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
+    transistor = conv_gains(values, condition)
+    lines = [f"# {title}", "", *intro, "", *missing_runs(values)]
+    return corners, transistor, lines
+
+
 # POWER SWEEP
 
 def power_sweep(logs, values, work, label="`make records`"):
-    corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
-    transistor = conv_gains(values, "prf_dbm")
-    lines = ["# Power sweep", ""]
-    lines += [
+    corners, transistor, lines = record_start(logs, values, "prf_dbm", "Power sweep", [
         "We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the",
         "conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the",
         "model bench extracted at each corner; the transistor rows come from benches/conv.sp on the",
         f"extracted core at the same corner. Both were made by {label}.",
-        "",
-    ]
-    lines += missing_runs(values)
+    ])
     summary = []
     for corner, figures in corners.items():
         levels, gains = [], []
@@ -144,17 +147,12 @@ def power_sweep(logs, values, work, label="`make records`"):
 # LO DRIVE
 
 def lo_drive(logs, values, work, label="`make records`"):
-    corners = {corner: model_figures(log) for corner, log in zip(CORNERS, logs)}
-    transistor = conv_gains(values, "plo_dbm")
-    lines = ["# Gain against LO drive", ""]
-    lines += [
+    corners, transistor, lines = record_start(logs, values, "plo_dbm", "Gain against LO drive", [
         "We stepped the LO from +3 dBm down until the quad stops switching, with the RF input at",
         "-40 dBm, on lm_model with the parameters that the model bench extracted at each corner. The",
         "gate amplitude scales with the LO source, as the balun and lm_loin are linear. The transistor",
         f"points come from benches/conv.sp on the extracted core. All were made by {label}.",
-        "",
-    ]
-    lines += missing_runs(values)
+    ])
     summary = []
     for corner, figures in corners.items():
         points = transistor.get(corner, {})

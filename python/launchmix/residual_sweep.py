@@ -88,7 +88,7 @@ def run(folder):
     executable = folder / f"{TOP}.vvp"
     log_path = folder / f"{TOP}.log"
     with open(folder / f"{TOP}.compile.log", "w") as log:
-        status = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(executable), *SOURCES],
+        status = subprocess.run(["iverilog", "-g2012", "-I", "benches/logic", "-s", TOP, "-o", str(executable), *SOURCES],
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"iverilog failed (exit {status}), log in {folder / f'{TOP}.compile.log'}")
