@@ -174,6 +174,13 @@ The whole step takes about 1.0 us from enable, or 40 clocks. Reading the code ne
 changes it. A start while a search runs is ignored, and pd during a search abandons it
 and restores the code held before it.
 
+The OTA's vref filter is bypassed from enable until its own timer opens the bypass, 1.3 us
+(ff_hot) to 2.7 us (ss_cold) after enable (bypass bench, 1.3 to 2.8 us over the ten
+crossing corners). The whole trim step, and the offset bench's readings after it, fall inside
+that time. As the bypass opens it puts 0.2 to 0.8 mV on the filtered vref, which reaches
+the IF output with the TIA's noise gain and decays with 0.34 us. The filter resistor carries
+no current at DC, so the settled offset does not depend on the bypass.
+
 Write-back at power-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -199,7 +206,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-c79842c in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+09bf773 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -226,19 +233,19 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      - extracted (conv)
    * - Conversion gain after the production trim sequence
      - 17.12
-     - 17.56
-     - 17.67
+     - 17.62
+     - 17.89
      - dB
      - at least 6
      - extracted (top)
-   * - Conversion gain, model (final model, signoff sim after the CI run)
+   * - Conversion gain, model
      - 16.68
      - 17.41
      - 17.66
      - dB
      -
      - model (model)
-   * - Model minus transistors, gain (final model, signoff sim after the CI run)
+   * - Model minus transistors, gain
      - -0.31
      - -0.19
      - -0.02
@@ -281,23 +288,23 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (conv)
    * - IF offset after trim, 20 seeds
-     - -4.4
+     - -4.1
      -
-     - +5.7
+     - +4.9
      - mV
      - within 20
      - extracted (offset)
    * - IF offset before trim, 20 seeds
-     - +20.2
+     - +20.1
      -
-     - +57.9
+     - +57.5
      - mV
      -
      - extracted (offset)
    * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
-     - -18.9
+     - -19.1
      -
-     - +16.8
+     - +15.7
      - mV
      - within 20
      - extracted (offset)

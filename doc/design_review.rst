@@ -81,13 +81,13 @@ that covers it, with what that run showed on the schematic.
    * - T1
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die
-     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until a 1 uA ramp on 3.6 pF ends it, 0.72 us (ff_hot) to 1.69 us (ss_cold) after enable. It works alike in the field, where no search runs. The release puts under 1 mV on the filter, which decays with 0.3 us.
-     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
+     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC ramp (0.96 Mohm on 3.6 pF from vdda) ends it. The release starts 1.3 us (ff_hot) to 2.7 us (ss_cold) after enable, after the search and the offset readings of the trim sequence, and works alike in the field, where no search runs. The release puts 0.2 to 0.8 mV on the filter, which decays with 0.34 us. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, during or just after the search.
+     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. Row vref_filter_release (bypass, every corner): the release starts 1.93, 2.66 and 1.34 us after enable, and 1.33 to 2.78 us over the ten crossing corners. wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
    * - T2
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim
      - One command bench (launchmix.trim_bench): the search, then one short run of the same seed for each write-back, all at 40 ps steps. All four ends and a write-back at 27 C and 1.8 V are the make target trim-ends.
-     - `make trim-ends` on the extracted core (doc/records/trim_ends.md): every write-back returned the code found, worst offset -18.9 mV over the four ends. The repeat at 27 C and 1.8 V read within 0.5 mV on 17 of 20 seeds, worst -0.99 mV, and is listed (writeback_repeat). CI runs the two far ends for each of the 20 seeds.
+     - `make trim-ends` on the extracted core (doc/records/trim_ends.md): every write-back returned the code found, worst offset -19.1 mV over the four ends, and the repeat at 27 C and 1.8 V reads -0.04 to -0.12 mV on all 20 seeds. With the first filter timer the repeat missed 0.5 mV on 3 seeds (worst -0.99 mV). CI runs the two far ends for each of the 20 seeds.
    * - T3
      - The 20 pF MIM's metal3 bottom plate (about 140 fF) is carried neither by the kit's model nor by the schematic, and takes s11 at ss_cold to about -9.7 dB.
      - the locked core_s11 row had 0.7 dB left

@@ -198,7 +198,7 @@ Trim over temperature
   an RC from vdda (0.96 Mohm on 3.6 pF, switched off in power-down), whose release
   starts 1.3 to 2.8 us after enable over every corner and crossing, after the trim
   sequence's last offset reading. Row vref_filter_release (bench bypass) holds it.
-  Over the first 12 seeds the repeat then read -0.04 to -0.13 mV.
+  In `make trim-ends` the repeat then read -0.04 to -0.12 mV on all 20 seeds.
 * **Record configuration with a pattern for every cell.** The first trim_ends.toml gave
   [library] a pattern for extracted netlists, so every seed failed on an undrawn leaf
   (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as
@@ -213,4 +213,12 @@ CI time
   (the same offset within 1 nV, 10 % less CPU a run), and the three signoff
   configurations run side by side. With the model, logic, flow and two more faults
   added, the clean-clone run of commit 3218cb6 still took 54.0 minutes (306 CPU minutes)
-  with other simulations sharing the machine, and is listed as ci_time.
+  with other simulations sharing the machine. The ngspice statistics of one search showed
+  where the time went: 91670 time points, 30 % of them rejected, and 72 % of the time in
+  loading the device models, so the cost follows the device count. Looser tolerances
+  were no answer (reltol 2e-3 moved a trimmed offset by 0.44 mV, and trtol and itl4 did
+  not change the run at all). Three changes brought the clean-clone run to 25.1 minutes
+  and 174 CPU minutes (commit 09bf773): each bit's sinks in lm_trimdac are one instance
+  with mult (64 fewer devices in every transient with lm_top), the offset benches lost
+  the kit buffers that drove only the logic's input bridges or the tester (42 devices),
+  and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.

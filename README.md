@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` 42 to 55 minutes on 8 cores in the runs recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 25 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,26 +71,27 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit c79842c in a clean clone (the CI run of commit 3218cb6 gave the same figures), which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (stretch noise figure, plan margins, records and the CI time) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit 09bf773 in a clean clone, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, two plan margins and the model's large-signal fit) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.56 dB | tt | | met, extracted core |
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.12 dB | ss_cold | 17.12 to 17.67 dB | met, extracted core |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.62 dB | tt | | met, extracted core |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.12 dB | ss_cold | 17.12 to 17.89 dB | met, extracted core |
 | Conversion gain at 5 MHz IF (conv) | at least 6 dB | 16.99 dB | ss_cold | 16.99 to 17.68 dB | met, extracted core |
 | IF -3 dB bandwidth (ifbw) | at least 20 MHz | 23.2 MHz | ss_cold | 23.2 to 71.9 MHz | met, extracted core |
 | Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.88 dB | ss_cold | -12.16 to -10.88 dB | met, extracted core |
 | Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -11.09 dB | ss_cold | | met, extracted core |
 | Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.19 to 0.46 us | met, extracted core |
-| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | +5.66 mV | tt, seed 4 | -4.42 to +5.66 mV | met, extracted core |
-| IF offset before trim, 20 fixed seeds (offset) | printed | +57.9 mV | tt | +20.2 to +57.9 mV | printed |
-| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | -18.9 mV | tt, seed 18 | -18.9 to +16.8 mV | met, extracted core |
+| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | +4.91 mV | tt, seed 18 | -4.12 to +4.91 mV | met, extracted core |
+| IF offset before trim, 20 fixed seeds (offset) | printed | +57.5 mV | tt | +20.1 to +57.5 mV | printed |
+| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | -19.1 mV | tt, seed 16 | -19.1 to +15.7 mV | met, extracted core |
 | OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | -0.64 mV | ss_cold | -0.64 to -0.06 mV | met, extracted core |
+| Start of the OTA vref filter's bypass release after enable (bypass) | at least 1.1 us | 1.34 us | ff_hot | 1.34 to 2.66 us | met, schematic (lm_bias and lm_tia) |
 | Supply current, enabled (conv) | at most 8 mA at tt | 3.27 mA | tt | | met, extracted core |
 | Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
 | TIA loop phase margin (tia_loop) | at least 45 deg | 77.3 deg | ff_hot | 77.3 to 95.6 deg | met, extracted mirror |
 | Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.26 to 0.29 us | met, schematic (lm_bias alone) |
-| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.31 dB | ss_cold | -0.31 to -0.02 dB | met, model and extracted core (model bench rerun by `signoff sim` after the CI run, with the final lm_model; the CI run's earlier model gave -0.41 dB) |
+| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.31 dB | ss_cold | -0.31 to -0.02 dB | met, model and extracted core |
 | Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 962 failed | | | met, RTL and model |
 | Trim logic reset test (logic) | no unknown output | 0 | | | met, RTL |
 | lm_trim through the stock flow, routing violations (flow) | none | 0 | | | met, routed |
@@ -102,37 +103,37 @@ The same two-tone run gives an IIP2 of -1.7 dBm from the difference tone at 10 M
 
 Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 16.88 dB at ss_cold (conv), comparator kickback -0.24 to -0.98 mV (comp), trim DAC step error under 0.004 LSB (trimdac), trim loop residual -1.16 to -0.72 mV with +23 mV injected (trim_loop), and code written back equal to the code found in all 40 write-backs (offset). `signoff/margins.toml` holds the rows that read device currents, on the schematic because the extracted devices are renumbered: quad tail ratio 1.000 at every corner, and each tail within 0.90 to 1.16 of its value without mismatch over the 20 seeds (review case R5).
 
-Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so two seeds trim to code 31 and the worst write-back reads -18.9 mV, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
+Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so the codes found lie from 21 to 31, top ends at code 31 at ss_cold, and the worst write-back reads -19.1 mV in a seed at code 30, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
 
-The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. The trim-ends record ran at commit edf28b8, the others on the code of commit 3218cb6:
+The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. All four ran on the code of commit 09bf773:
 
 | Target | Record | Result |
 |---|---|---|
-| `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core |
-| `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst -18.9 mV, every code kept; the 27 C repeat misses 0.5 mV on three seeds (worst -0.99 mV) |
+| `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core; the filter bypass starts to open 1.33 to 2.78 us after enable |
+| `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst -19.1 mV, every code kept; the 27 C repeat reads -0.04 to -0.12 mV |
 | `make trim-residual` | trim_residual.md | lm_trim around lm_model, offset swept over two steps: 47 of 47 points within half a step |
 | `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -16.9 dBm at tt on the transistors, the model 1 to 2 dB high; gain within 1 dB of +3 dBm down to -3 dBm of LO |
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 3218cb6 on 8 cores, where the three configurations ran side by side and the sign-off command ran up to eight runs at once. Another workload of about three simulations shared the machine during the first 26 minutes of that run, so these times are up to about 1.6 times those of an idle machine (the offset search took 209 s in an earlier run alone, 339 s on average here).
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 09bf773 on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| offset | search 1.08 us, then two write-backs of 1.02 us, all at 40 ps, KLU | 266 to 419 s + 2 x (188 to 328 s) | 20 seeds at tt |
-| top | 1.5 us transient, trim, scan-out, mixing | 568 to 621 s | 3 corners |
-| wake | 1.4 us transient from enable | 258 to 265 s | 3 corners |
-| model | four block decks, lm_model in Icarus, conv | 176 to 208 s | 3 corners |
-| conv | 0.8 us transient | 153 to 182 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
-| ifbw | 0.8 us transient, five tones | 141 to 179 s | 3 corners |
-| iip3 | 0.8 us transient, two tones | 160 s | tt |
-| noise | 0.8 us transient and two .noise runs | 158 s | tt |
-| flow | lm_trim through the stock OpenROAD flow, one thread | 145 s | once |
-| comp | comparator ramps | 83 to 107 s | 3 corners |
-| trim_loop | search around a stand-in IF path | 20 to 23 s | 3 corners |
-| logic | testbench and reset test in Icarus | 6 s | once, again under the SAR fault |
-| startup, pdown, s11, tia_loop, trimdac | transients, AC and DC | 7 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
+| offset | search 1.08 us, then two write-backs of 0.88 us, all at 40 ps, KLU | 143 to 174 s + 2 x (89 to 116 s) | 20 seeds at tt |
+| top | 1.5 us transient, trim, scan-out, mixing | 230 to 251 s | 3 corners |
+| model | four block decks, lm_model in Icarus, conv | 166 to 179 s | 3 corners |
+| wake | 1.4 us transient from enable | 141 to 146 s | 3 corners |
+| flow | lm_trim through the stock OpenROAD flow, one thread | 104 s | once |
+| ifbw | 0.8 us transient, five tones | 90 to 91 s | 3 corners |
+| conv | 0.8 us transient | 74 to 88 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
+| iip3 | 0.8 us transient, two tones | 75 s | tt |
+| noise | 0.8 us transient and two .noise runs | 75 s | tt |
+| comp | comparator ramps | 62 to 68 s | 3 corners |
+| trim_loop | search around a stand-in IF path | 8 s | 3 corners |
+| logic | testbench and reset test in Icarus | 7 s | once, again under the SAR fault |
+| startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 7 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 54.0 minutes of wall time and 306 CPU minutes on 8 cores, with the load above, and the signoff run of signoff/launchmix.toml took 50 minutes of it. An earlier clean-clone run of commit c79842c, with records running beside it, took 54.9 minutes and 270 CPU minutes, with the same figures. Both are over the 30 minute aim: the offset bench's 20 seeds, each trimmed and written back twice on the extracted core, are most of it (284 of the CPU minutes here).
+The whole `.ci/run` on a clean clone with an empty HOME took 25.1 minutes of wall time and 174 CPU minutes on 8 cores, within the 30 minute aim. The offset bench's 20 seeds are 123 of those CPU minutes. Three changes brought the run down from 54.0 minutes (306 CPU minutes, commit 3218cb6, with other simulations sharing the machine): each bit's sinks in lm_trimdac became one instance with mult (64 fewer devices in every transient with lm_top), the offset benches lost the kit buffers that drove only the logic's input bridges or the tester, and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.
 
-The benches of `make crossings` were run once on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, and the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm.
+The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm, and the bypass of the OTA's vref filter starts to open 1.33 to 2.78 us after enable, after the trim sequence.

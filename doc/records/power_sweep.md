@@ -3,7 +3,7 @@
 We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the
 conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the
 model bench extracted at each corner; the transistor rows come from benches/conv.sp on the
-extracted core at the same corner. Both were made by the model bench under `signoff sim` at each corner and `signoff sim signoff/launchmix.toml conv --corner tt,ss_cold,ff_hot --at prf_dbm=-40,-30,-25,-20,-15,-10`, whose gains were read from each run's post.log because the sweep stopped before it wrote its values file, then model_records power.
+extracted core at the same corner. Both were made by `make records`.
 
 ## tt
 
