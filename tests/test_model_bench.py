@@ -182,3 +182,20 @@ def test_lo_loss_growing_slowly_is_a_square_from_zero_through_the_higher_point()
 def test_lo_loss_absent_at_the_low_drive_puts_the_knee_there():
     assert model_bench.fit_lo_loss(0.77, 0.17, 0.55, -0.01) == (0.55, pytest.approx(0.17 / 0.22 ** 2))
     assert model_bench.fit_lo_loss(0.77, -0.01, 0.55, -0.02) == (0.77, 0.0)
+
+
+def test_fit_tail_finds_the_side_current_of_the_target():
+    # a made-up compression that deepens as the side current falls: -1 dB at 2 mA
+    def compression(tail):
+        return -2e-3 / tail
+    tail = model_bench.fit_tail(compression, -1.0, 7e-3, steps=30)
+    assert tail == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_fit_tail_keeps_a_model_that_compresses_enough():
+    assert model_bench.fit_tail(lambda tail: -3.0, -1.0, 7e-3) == 7e-3
+
+
+def test_fit_tail_fails_out_of_reach():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_tail(lambda tail: -0.1, -1.0, 7e-3)

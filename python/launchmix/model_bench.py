@@ -29,6 +29,7 @@ TEST_CURRENT_A = 25e-6  # each IF test tone of if_lo.sp, peak
 PROBE_HZ = 40e6  # the second IF test tone, near the IF bandwidth
 LO_LOW_DBM = 0.0  # the second LO drive of if_lo.sp, for the IF loss against LO amplitude
 ENABLE_S = 100e-9  # pd falls in wake.sp
+FIT_DBM = -15.0  # the whole path's compression is fitted here, near its P1dB
 
 MODEL_PARAMETERS = (
     "step_s", "gm_rf_s", "eta_rf", "tail_a", "tail_soft_a", "lo_gate_gain", "lo_switch_v", "lo_tanh_gain",
@@ -508,11 +509,33 @@ def gain_equation_db(parameters, figures):
     return 20 * math.log10(gain)
 
 
-def transistor_gain_db(folder, header, netlist):
-    place = folder / "conv"
-    values = simulate(place, compose(ROOT / "benches/conv.sp", header, netlist, folder / "unused.vvp"))
+def transistor_gain_db(folder, header, netlist, name="conv", params="", rf_amplitude=measure.RF_REFERENCE_V):
+    place = folder / name
+    values = simulate(place, compose(ROOT / "benches/conv.sp", header, netlist, folder / "unused.vvp", params))
     data = measure.read_wrdata(place / "conv.txt", ["out"])
-    return measure.gain_db(last_window_amplitude(data)), needed(values, "lo_gate_peak_v", place)
+    return measure.gain_db(last_window_amplitude(data), rf_amplitude), needed(values, "lo_gate_peak_v", place)
+
+
+def fit_tail(compression_db, target_db, tail_a, steps=10):
+    """Side current whose model compression matches target_db, searched below tail_a.
+
+    compression_db(tail) is the model's gain change from -40 dBm to FIT_DBM (negative when it
+    compresses). Where the model already compresses as much as the target at tail_a, tail_a
+    stays.
+    """
+    high = tail_a
+    if compression_db(high) <= target_db:
+        return high
+    low = high / 64
+    if compression_db(low) > target_db:
+        raise BenchError(f"no side current down to {low:.3g} A gives {target_db:.2f} dB of compression")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if compression_db(middle) > target_db:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
 
 
 def run():
@@ -526,13 +549,36 @@ def run():
     block_cpu = child_cpu_s() - cpu
 
     cpu = child_cpu_s()
-    data = run_model(folder / "model", parameters, vdd, measure.RF_REFERENCE_V, figures["lo_pin_amplitude_v"])
+    gain_transistor, conv_gate_peak = transistor_gain_db(folder, header, netlist)
+    fit_amplitude = measure.RF_REFERENCE_V * 10 ** ((FIT_DBM + 40) / 20)
+    gain_transistor_fit, _ = transistor_gain_db(folder, header, netlist, "conv_fit", f".param prf_dbm={FIT_DBM:g}",
+                                                fit_amplitude)
+    conv_cpu = child_cpu_s() - cpu
+
+    # WHOLE-PATH COMPRESSION
+    # The front run stays nearly linear to -10 dBm, while the whole path compresses near
+    # -17 dBm, so the side current is fitted to the transistors' compression at FIT_DBM.
+    # The softness keeps the front fit's share of it.
+    cpu = child_cpu_s()
+    lo_amplitude = figures["lo_pin_amplitude_v"]
+    share = parameters["tail_soft_a"] / parameters["tail_a"]
+    reference = run_model(folder / "model_ref", parameters, vdd, measure.RF_REFERENCE_V, lo_amplitude)
+    gain_reference = measure.gain_db(last_window_amplitude(reference))
+
+    def compression_db(tail):
+        trial = {**parameters, "tail_a": tail, "tail_soft_a": share * tail}
+        data = run_model(folder / "model_fit", trial, vdd, fit_amplitude, lo_amplitude)
+        return measure.gain_db(last_window_amplitude(data), fit_amplitude) - gain_reference
+
+    figures["tail_front_a"] = parameters["tail_a"]
+    tail = fit_tail(compression_db, gain_transistor_fit - gain_transistor, parameters["tail_a"])
+    parameters["tail_a"], parameters["tail_soft_a"] = tail, share * tail
+    figures["compression_fit_transistor_db"] = gain_transistor_fit - gain_transistor
+    figures["compression_fit_model_db"] = compression_db(tail)
+
+    data = run_model(folder / "model", parameters, vdd, measure.RF_REFERENCE_V, lo_amplitude)
     gain_model = measure.gain_db(last_window_amplitude(data))
     model_cpu = child_cpu_s() - cpu
-
-    cpu = child_cpu_s()
-    gain_transistor, conv_gate_peak = transistor_gain_db(folder, header, netlist)
-    conv_cpu = child_cpu_s() - cpu
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,7 @@
 We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the
 conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the
 model bench extracted at each corner; the transistor rows come from benches/conv.sp on the
-extracted core at the same corner. Both were made by `make records`.
+extracted core at the same corner. Both were made by the model bench under `signoff sim signoff/launchmix.toml model --corner tt,ss_cold,ff_hot` and the conv runs of `make records`, which that model bench does not change.
 
 ## tt
 
@@ -13,9 +13,9 @@ extracted core at the same corner. Both were made by `make records`.
 | -35 dBm | 17.41 dB | not run | |
 | -30 dBm | 17.41 dB | 17.59 dB | -0.19 dB |
 | -25 dBm | 17.41 dB | 17.59 dB | -0.18 dB |
-| -20 dBm | 17.41 dB | 17.56 dB | -0.15 dB |
-| -15 dBm | 16.46 dB | 16.01 dB | +0.45 dB |
-| -10 dBm | 14.77 dB | 12.81 dB | +1.97 dB |
+| -20 dBm | 17.40 dB | 17.56 dB | -0.16 dB |
+| -15 dBm | 15.82 dB | 16.01 dB | -0.19 dB |
+| -10 dBm | 12.99 dB | 12.81 dB | +0.18 dB |
 
 ## ss_cold
 
@@ -25,9 +25,9 @@ extracted core at the same corner. Both were made by `make records`.
 | -35 dBm | 16.68 dB | not run | |
 | -30 dBm | 16.68 dB | 17.00 dB | -0.32 dB |
 | -25 dBm | 16.68 dB | 17.02 dB | -0.34 dB |
-| -20 dBm | 16.66 dB | 17.00 dB | -0.34 dB |
-| -15 dBm | 15.23 dB | 13.98 dB | +1.26 dB |
-| -10 dBm | 13.63 dB | 10.40 dB | +3.23 dB |
+| -20 dBm | 16.02 dB | 17.00 dB | -0.98 dB |
+| -15 dBm | 13.66 dB | 13.98 dB | -0.31 dB |
+| -10 dBm | 11.05 dB | 10.40 dB | +0.64 dB |
 
 ## ff_hot
 
@@ -36,20 +36,20 @@ extracted core at the same corner. Both were made by `make records`.
 | -40 dBm | 17.66 dB | 17.68 dB | -0.02 dB |
 | -35 dBm | 17.66 dB | not run | |
 | -30 dBm | 17.66 dB | 17.67 dB | -0.00 dB |
-| -25 dBm | 17.66 dB | 17.63 dB | +0.04 dB |
-| -20 dBm | 17.42 dB | 17.32 dB | +0.10 dB |
-| -15 dBm | 15.76 dB | 14.99 dB | +0.78 dB |
-| -10 dBm | 14.27 dB | 12.26 dB | +2.01 dB |
+| -25 dBm | 17.66 dB | 17.63 dB | +0.03 dB |
+| -20 dBm | 17.41 dB | 17.32 dB | +0.09 dB |
+| -15 dBm | 14.97 dB | 14.99 dB | -0.02 dB |
+| -10 dBm | 12.21 dB | 12.26 dB | -0.04 dB |
 
 ## Input 1 dB compression
 
 | Corner | Model | Transistors | Fitted quad side current | Output headroom to vdda |
 |---|---|---|---|---|
-| tt | -14.8 dBm | -16.9 dBm | 7.19 mA | 0.117 V |
-| ss_cold | -16.2 dBm | -18.3 dBm | 6.98 mA | 0.333 V |
-| ff_hot | -17.6 dBm | -18.6 dBm | 7.09 mA | 0.070 V |
+| tt | -16.1 dBm | -16.9 dBm | 0.34 mA | 0.117 V |
+| ss_cold | -19.1 dBm | -18.3 dBm | 0.20 mA | 0.333 V |
+| ff_hot | -18.0 dBm | -18.6 dBm | 0.31 mA | 0.070 V |
 
-The model's P1dB minus the transistors' is +1.1 to +2.1 dB over the corners.
+The model's P1dB minus the transistors' is -0.7 to +0.8 dB over the corners.
 
 The transistor P1dB is interpolated between the conv points above. The quad side current
 is fitted to the RF stage and quad alone, quad static, up to -10 dBm. Where it sits at four
