@@ -206,7 +206,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-09bf773 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+5392c5f in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -383,9 +383,10 @@ the run named in its title.
 .. image:: plots/offset_trim.png
 
 Gain against RF power comes from doc/records/power_sweep.md (``make records``), where
-lm_model is compared with conv on the extracted core at -40 to -10 dBm. The model agrees
-within 0.35 dB up to -20 dBm and compresses later than the transistors (2.0 to 3.2 dB
-optimistic at -10 dBm), so its P1dB is 1 to 2 dB high.
+lm_model is compared with conv on the extracted core at -40 to -10 dBm. The model bench
+fits the quad side current to the transistors' compression at -15 dBm, and the model then
+agrees within 1 dB at every power of the sweep (0.98 dB at -20 dBm, ss_cold) and within
+0.64 dB at -10 dBm. Its P1dB lies within 0.8 dB of the transistors'.
 
 Drawn core
 ----------

@@ -66,8 +66,8 @@ that covers it, with what that run showed on the schematic.
    * - R10
      - Each quad side empties when the RF current amplitude reaches its DC current, about 10 dB before the TIA compresses, so a model fitted to the TIA alone is 10 dB optimistic.
      - margin (model and datasheet)
-     - Bleed 61 %. The model's compression is fitted to a power sweep of the RF stage and static quad at each corner, with the output swing to vdda.
-     - `make records` (doc/records/power_sweep.md), conv on the extracted core against lm_model from -40 to -10 dBm at tt, ss_cold and ff_hot: input P1dB -16.9, -18.3 and -18.6 dBm on the transistors, -14.8, -16.2 and -17.6 dBm on the model. The model is within 0.35 dB up to -20 dBm and 2.0 to 3.2 dB optimistic at -10 dBm. iip3 at tt reads -2.9 dBm.
+     - Bleed 61 %. The model's quad side current is fitted to the whole path's compression at -15 dBm (conv) at each corner, with the output swing to vdda. A first fit to a power sweep of the RF stage and static quad left the model 1 to 2 dB optimistic in P1dB, because that path stays nearly linear to -10 dBm.
+     - `make records` (doc/records/power_sweep.md), conv on the extracted core against lm_model from -40 to -10 dBm at tt, ss_cold and ff_hot: input P1dB -16.9, -18.3 and -18.6 dBm on the transistors, -16.1, -19.1 and -18.0 dBm on the model (fitted side current 0.34, 0.20 and 0.31 mA). The model is within 1 dB at every power of the sweep and within 0.64 dB at -10 dBm. iip3 at tt reads -2.9 dBm.
    * - S1
      - No bench checks conversion gain on the extracted core, and wiring and well capacitance at the quad tails could take gain below 6 dB while S11 hardly moves.
      - could ship below the main limit

@@ -180,8 +180,11 @@ Model
   RF, so the model carries a side current fitted to a power sweep of the RF stage and
   quad (quad held static) instead of the DC tail current. The model bench's front run
   compresses by only 0.17 dB at -10 dBm at tt and 0.49 dB at ss_cold, so the fitted
-  side current (7.2 mA at tt) is an effective figure, not the 0.26 mA the quad carries
-  at DC. The power-sweep record compares it with conv at the same powers.
+  side current (7.2 mA at tt) left the model compressing only at its output, and its
+  P1dB came out 1 to 2 dB above the transistors'. The model bench now also runs conv
+  at -15 dBm and bisects the side current until lm_model loses as much gain there. It
+  comes out at 0.20 to 0.34 mA, near the 0.26 mA each side carries at DC, and the
+  model's P1dB is within 0.8 dB of the transistors'.
 
 Trim over temperature
 ---------------------

@@ -135,10 +135,9 @@ def power_sweep(logs, values, work, label="`make records`"):
         lines += ["", f"The model's P1dB minus the transistors' is {min(gaps):+.1f} to {max(gaps):+.1f} dB over the corners."]
     lines += [
         "",
-        "The transistor P1dB is interpolated between the conv points above. The quad side current",
-        "is fitted to the RF stage and quad alone, quad static, up to -10 dBm. Where it sits at four",
-        "times the largest RF current of that sweep, no side emptied there, and the model's",
-        "compression comes from the output swing.",
+        "The transistor P1dB is interpolated between the conv points above. The model bench fits the",
+        "quad side current so that lm_model loses as much gain from -40 to -15 dBm as conv does at",
+        "the same corner, so the -15 dBm row agrees by construction and the other rows are a check.",
         "",
     ]
     return "\n".join(lines)

@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` 25 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 23 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit 09bf773 in a clean clone, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, two plan margins and the model's large-signal fit) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit 5392c5f in a clean clone (the CI run of commit 09bf773 gave the same figures, with -0.3107 for -0.3108 dB of model agreement at ss_cold), which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, two plan margins and the model's large-signal fit) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -105,35 +105,35 @@ Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 1
 
 Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so the codes found lie from 21 to 31, top ends at code 31 at ss_cold, and the worst write-back reads -19.1 mV in a seed at code 30, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
 
-The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. All four ran on the code of commit 09bf773:
+The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. The trim-ends, crossing and trim-residual records and the conv runs of the power-sweep and LO-drive records ran on the code of commit 09bf773, and those two records take lm_model's parameters from the model bench of the CI run of commit 5392c5f (the circuit is the same in both):
 
 | Target | Record | Result |
 |---|---|---|
 | `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core; the filter bypass starts to open 1.33 to 2.78 us after enable |
 | `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst -19.1 mV, every code kept; the 27 C repeat reads -0.04 to -0.12 mV |
 | `make trim-residual` | trim_residual.md | lm_trim around lm_model, offset swept over two steps: 47 of 47 points within half a step |
-| `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -16.9 dBm at tt on the transistors, the model 1 to 2 dB high; gain within 1 dB of +3 dBm down to -3 dBm of LO |
+| `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -16.9 dBm at tt on the transistors, the model within 0.8 dB at every corner; gain within 1 dB of +3 dBm down to -3 dBm of LO, the model within 0.2 dB of it at tt and ff_hot and 1.05 dB at ss_cold and -12 dBm |
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 09bf773 on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 5392c5f on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| offset | search 1.08 us, then two write-backs of 0.88 us, all at 40 ps, KLU | 143 to 174 s + 2 x (89 to 116 s) | 20 seeds at tt |
-| top | 1.5 us transient, trim, scan-out, mixing | 230 to 251 s | 3 corners |
-| model | four block decks, lm_model in Icarus, conv | 166 to 179 s | 3 corners |
-| wake | 1.4 us transient from enable | 141 to 146 s | 3 corners |
-| flow | lm_trim through the stock OpenROAD flow, one thread | 104 s | once |
-| ifbw | 0.8 us transient, five tones | 90 to 91 s | 3 corners |
-| conv | 0.8 us transient | 74 to 88 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
-| iip3 | 0.8 us transient, two tones | 75 s | tt |
-| noise | 0.8 us transient and two .noise runs | 75 s | tt |
-| comp | comparator ramps | 62 to 68 s | 3 corners |
-| trim_loop | search around a stand-in IF path | 8 s | 3 corners |
-| logic | testbench and reset test in Icarus | 7 s | once, again under the SAR fault |
+| offset | search 1.08 us, then two write-backs of 0.88 us, all at 40 ps, KLU | 319 to 349 s for the three runs | 20 seeds at tt |
+| model | four block decks, conv at -40 and -15 dBm, lm_model in Icarus about 15 times | 264 to 279 s | 3 corners |
+| top | 1.5 us transient, trim, scan-out, mixing | 231 to 243 s | 3 corners |
+| wake | 1.4 us transient from enable | 133 to 142 s | 3 corners |
+| flow | lm_trim through the stock OpenROAD flow, one thread | 85 s | once |
+| ifbw | 0.8 us transient, five tones | 80 to 88 s | 3 corners |
+| conv | 0.8 us transient | 70 to 87 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
+| comp | comparator ramps | 70 to 72 s | 3 corners |
+| noise | 0.8 us transient and two .noise runs | 71 s | tt |
+| iip3 | 0.8 us transient, two tones | 68 s | tt |
+| trim_loop | search around a stand-in IF path | 8 to 10 s | 3 corners |
+| logic | testbench and reset test in Icarus | 5 s | once, again under the SAR fault |
 | startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 7 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 25.1 minutes of wall time and 174 CPU minutes on 8 cores, within the 30 minute aim. The offset bench's 20 seeds are 123 of those CPU minutes. Three changes brought the run down from 54.0 minutes (306 CPU minutes, commit 3218cb6, with other simulations sharing the machine): each bit's sinks in lm_trimdac became one instance with mult (64 fewer devices in every transient with lm_top), the offset benches lost the kit buffers that drove only the logic's input bridges or the tester, and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.
+The whole `.ci/run` on a clean clone with an empty HOME took 23.3 minutes of wall time and 165 CPU minutes on 8 cores, within the 30 minute aim (commit 09bf773 took 25.1 minutes and 174 CPU minutes). The offset bench's 20 seeds are 110 of those CPU minutes. Three changes brought the run down from 54.0 minutes (306 CPU minutes, commit 3218cb6, with other simulations sharing the machine): each bit's sinks in lm_trimdac became one instance with mult (64 fewer devices in every transient with lm_top), the offset benches lost the kit buffers that drove only the logic's input bridges or the tester, and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.
 
 The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm, and the bypass of the OTA's vref filter starts to open 1.33 to 2.78 us after enable, after the trim sequence.

@@ -3,7 +3,7 @@
 We stepped the LO from +3 dBm down until the quad stops switching, with the RF input at
 -40 dBm, on lm_model with the parameters that the model bench extracted at each corner. The
 gate amplitude scales with the LO source, as the balun and lm_loin are linear. The transistor
-points come from benches/conv.sp on the extracted core. All were made by the model bench under `signoff sim signoff/launchmix.toml model --corner tt,ss_cold,ff_hot` and the conv runs of `make records`, which that model bench does not change.
+points come from benches/conv.sp on the extracted core. All were made by the model bench of the clean-clone CI run of commit 5392c5f and the conv runs of `make records` on the code of commit 09bf773 (conv.sp and the circuit are unchanged since).
 
 ## tt
 

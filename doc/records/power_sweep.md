@@ -3,7 +3,7 @@
 We swept the RF input from -40 to -10 dBm at 2.45 GHz with the LO at +3 dBm and read the
 conversion gain at 5 MHz IF. The model rows come from lm_model with the parameters that the
 model bench extracted at each corner; the transistor rows come from benches/conv.sp on the
-extracted core at the same corner. Both were made by the model bench under `signoff sim signoff/launchmix.toml model --corner tt,ss_cold,ff_hot` and the conv runs of `make records`, which that model bench does not change.
+extracted core at the same corner. Both were made by the model bench of the clean-clone CI run of commit 5392c5f and the conv runs of `make records` on the code of commit 09bf773 (conv.sp and the circuit are unchanged since).
 
 ## tt
 
@@ -51,8 +51,7 @@ extracted core at the same corner. Both were made by the model bench under `sign
 
 The model's P1dB minus the transistors' is -0.7 to +0.8 dB over the corners.
 
-The transistor P1dB is interpolated between the conv points above. The quad side current
-is fitted to the RF stage and quad alone, quad static, up to -10 dBm. Where it sits at four
-times the largest RF current of that sweep, no side emptied there, and the model's
-compression comes from the output swing.
+The transistor P1dB is interpolated between the conv points above. The model bench fits the
+quad side current so that lm_model loses as much gain from -40 to -15 dBm as conv does at
+the same corner, so the -15 dBm row agrees by construction and the other rows are a check.
 
