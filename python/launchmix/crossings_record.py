@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import lo_drive
+from .trim_bench import printed
 
 # bench, printed figure, column heading, format
 COLUMNS = [
@@ -17,17 +18,8 @@ COLUMNS = [
     ("bypass", "release_us", "Bypass release (us)", "{:.2f}"),
     ("bypass", "kick_mv", "Release step on the filtered vref (mV)", "{:.2f}"),
 ]
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
-
-
-def printed(log):
-    """The last value printed under each name in an ngspice log."""
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+# a print line, or a .meas line with its from=, to= or at= after the value
+MEASURED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
 def figures(work):
@@ -37,7 +29,7 @@ def figures(work):
         bench, corner = folder.name.split(".", 1)
         logs = sorted(folder.glob(f"spec/{bench}/{corner}*/run.log"))
         if logs:
-            table[(bench, corner)] = printed(logs[0])
+            table[(bench, corner)] = printed(logs[0].read_text(errors="replace"), MEASURED)
     return table
 
 

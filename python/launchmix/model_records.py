@@ -5,7 +5,7 @@ import tempfile
 from pathlib import Path
 
 from . import measure, model_bench
-from .trim_bench import VALUE, BenchError
+from .trim_bench import BenchError, printed
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 POWER_DBM = tuple(range(-40, -9))
@@ -22,11 +22,7 @@ def model_figures(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such model bench log")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed(path.read_text(errors="replace"))
     missing = [name for name in (*model_bench.MODEL_PARAMETERS, "lo_pin_amplitude_v", "vdda_v") if name not in figures]
     if missing:
         raise RecordError(f"{path}: prints no {', '.join(missing)}")

@@ -91,6 +91,16 @@ def compose(deck, header, netlist, vvp, params=""):
     return "\n".join([title, header, *cells, *rest[:control], params, *rest[control:]]) + "\n"
 
 
+def printed(text, pattern=VALUE):
+    """{name: value} of the lines of a log that match pattern, the last one of each name."""
+    values = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
 def simulate(folder, text):
     """Runs one deck in its own folder and returns the values it printed."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,12 +112,7 @@ def simulate(folder, text):
     errors = [line for line in output.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed in {folder} (exit {status}): {'; '.join(errors[:3])}")
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return printed(output)
 
 
 def offset_mv(folder, window):
