@@ -175,8 +175,8 @@ changes it. A start while a search runs is ignored, and pd during a search aband
 and restores the code held before it.
 
 The OTA's vref filter is bypassed from enable until its own timer opens the bypass, 1.3 us
-(ff_hot) to 2.7 us (ss_cold) after enable (bypass bench, 1.3 to 2.8 us over the ten
-crossing corners). The whole trim step, and the offset bench's readings after it, fall inside
+(ff_hot) to 2.7 us (ss_cold) after enable (bypass bench on the schematic lm_bias and lm_tia,
+CI run of commit 5392c5f, and 1.3 to 2.8 us over the ten crossing corners in make crossings). The whole trim step, and the offset bench's readings after it, fall inside
 that time. As the bypass opens it puts 0.2 to 0.8 mV on the filtered vref, which reaches
 the IF output with the TIA's noise gain and decays with 0.34 us. The filter resistor carries
 no current at DC, so the settled offset does not depend on the bypass.

@@ -82,7 +82,7 @@ that covers it, with what that run showed on the schematic.
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die
      - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC ramp (0.96 Mohm on 3.6 pF from vdda) ends it. The release starts 1.3 us (ff_hot) to 2.7 us (ss_cold) after enable, after the search and the offset readings of the trim sequence, and works alike in the field, where no search runs. The release puts 0.2 to 0.8 mV on the filter, which decays with 0.34 us. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, during or just after the search.
-     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. Row vref_filter_release (bypass, every corner): the release starts 1.93, 2.66 and 1.34 us after enable, and 1.33 to 2.78 us over the ten crossing corners. wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
+     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. Row vref_filter_release (bypass, schematic lm_bias and lm_tia, CI run of commit 5392c5f): the release starts 1.93, 2.66 and 1.34 us after enable at tt, ss_cold and ff_hot, and 1.33 to 2.78 us over the ten crossing corners (make crossings). wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
    * - T2
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim

@@ -183,8 +183,9 @@ Model
   side current (7.2 mA at tt) left the model compressing only at its output, and its
   P1dB came out 1 to 2 dB above the transistors'. The model bench now also runs conv
   at -15 dBm and bisects the side current until lm_model loses as much gain there. It
-  comes out at 0.20 to 0.34 mA, near the 0.26 mA each side carries at DC, and the
-  model's P1dB is within 0.8 dB of the transistors'.
+  comes out at 0.20 to 0.34 mA (CI run of commit 5392c5f), near the 0.26 mA each side
+  carries at DC, and in the power-sweep record the model's P1dB is within 0.8 dB of the
+  transistors' on the extracted core.
 
 Trim over temperature
 ---------------------
