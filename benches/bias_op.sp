@@ -7,15 +7,12 @@ vssa vssa 0 0
 vddd vddd 0 pwl(0 0 100n {vddd} 6u {vddd} 6.02u 0)
 vpd pd_in 0 pwl(0 0 3u 0 3.02u {vddd} 6u {vddd} 6.02u 0)
 
-x1 pd_in vb_cg vlo_cm vref ib_tia ib_dac pd pdb vdda vssa vddd lm_bias
+x1 pd_in vb_cg vlo_cm ib_tia ib_dac pd pdb vdda vssa vddd lm_bias
 
 * LOADS
 * M3 and M4 gates of the input stage
 xcg1 vssa vb_cg vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90 nf=18
 xcg2 vssa vb_cg vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90 nf=18
-
-* TIA and comparator gates, about 0.2 pF
-xvr vssa vref vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2
 
 * quad gates through the LO input resistors
 xrl1 vlo_cm g1 vssa sky130_fd_pr__res_high_po_0p35 L=19
@@ -43,7 +40,6 @@ let idd = -i(vdda) * 1e6
 * ENABLED
 meas tran vb_cg avg v(vb_cg) from=2.5u to=3u
 meas tran vlo_cm avg v(vlo_cm) from=2.5u to=3u
-meas tran vref avg v(vref) from=2.5u to=3u
 meas tran ib_tia_ua avg itia from=2.5u to=3u
 meas tran ib_dac_ua avg idac from=2.5u to=3u
 meas tran idd_ua avg idd from=2.5u to=3u

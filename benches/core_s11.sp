@@ -25,10 +25,11 @@ xbalun lo_in lo_p lo_n lo_balun q={lo_q}
 
 * BLOCKS
 xpd 0 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
-xbias pd vb_cg vlo_cm vref ib_tia ib_dac pda pdb vdda 0 vddd lm_bias
+xhold 0 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
+xbias pd vb_cg vlo_cm ib_tia ib_dac pda pdb vdda 0 vddd lm_bias
 xloin lo_p lo_n lo_p_g lo_n_g vlo_cm vdda 0 lm_loin
 xcore rf_in lo_p_g lo_n_g ifp ifn vb_cg pda pdb vdda 0 lm_core
-xtia ifn vref if_out ib_tia pda vdda 0 lm_tia
+xtia ifn ifp vref if_out ib_tia hold pda vdda 0 lm_tia
 
 * IF LOAD
 rload if_out 0 10k

@@ -10,7 +10,7 @@ vrf2 rf_a rf_src dc 0 sin(0 {atone} {flo+35e6})
 rrf rf_a rf_in 50
 
 .include include/harness.sp
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 lo_start vddd 0 control_hold
 
 .control
 save v(if_out)

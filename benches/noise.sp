@@ -21,7 +21,7 @@ vrf rf_src 0 dc 0 ac 1 sin(0 {arf} {frf})
 rrf rf_src rf_in 50
 
 .include include/harness.sp
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 lo_start vddd 0 control_hold
 
 .control
 * CONVERSION GAIN

@@ -3,15 +3,17 @@ offset: IF offset before and after the trim search, logic in the loop
 
 .control
 save v(if_out) v(xtop.vref) v(scan_out) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)
-* 40 ps steps (ten to an LO period) are enough for a DC offset and halve the run
-tran 40p 1.08u 0 40p
+* Steps of about 40 ps (ten to an LO period) are enough for a DC offset and halve the run.
+* The largest step is 39 ps, which keeps the time points off the 5 ns grid of the control
+* edges: a time point within rounding of an edge stopped runs with 'timestep too small'.
+tran 40p 1.3u 0 39p
 
-meas tran vdd_logic avg v(vddd) from=0.98u to=1.08u
-meas tran b4 find v(code4) at=1.07u
-meas tran b3 find v(code3) at=1.07u
-meas tran b2 find v(code2) at=1.07u
-meas tran b1 find v(code1) at=1.07u
-meas tran b0 find v(code0) at=1.07u
+meas tran vdd_logic avg v(vddd) from=1.2u to=1.3u
+meas tran b4 find v(code4) at=1.29u
+meas tran b3 find v(code3) at=1.29u
+meas tran b2 find v(code2) at=1.29u
+meas tran b1 find v(code1) at=1.29u
+meas tran b0 find v(code0) at=1.29u
 * scan bits mid-cycle after the capture edge at t_scan + 5 ns, MSB first
 meas tran s4 find v(scan_out) at=917.5n
 meas tran s3 find v(scan_out) at=942.5n

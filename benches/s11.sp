@@ -9,7 +9,7 @@ rrf rf_src rf_in 50
 * LO held at its DC level, so the quad is static
 .include include/harness.sp
 .param lo_on=0
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 0 vddd 0 control_hold
 
 .control
 ac lin 21 2.35g 2.55g

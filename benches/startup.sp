@@ -1,12 +1,9 @@
 LaunchMix lm_bias start-up after enable and after a supply ramp
 
-.subckt bias_loads vb_cg vlo_cm vref ib_tia ib_dac vssa
+.subckt bias_loads vb_cg vlo_cm ib_tia ib_dac vssa
 * M3 and M4 gates of the input stage
 xcg1 vssa vb_cg vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90 nf=18
 xcg2 vssa vb_cg vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90 nf=18
-
-* TIA and comparator gates, about 0.2 pF
-xvr vssa vref vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2
 
 * quad gates through the LO input resistors
 xrl1 vlo_cm g1 vssa sky130_fd_pr__res_high_po_0p35 L=19
@@ -31,17 +28,17 @@ vssa vssa 0 0
 vdda1 vdda1 0 pwl(0 0 100n {vdd})
 vddd1 vddd1 0 pwl(0 0 100n {vddd})
 vpd1 pd_in1 0 pwl(0 0 100n {vddd} 3u {vddd} 3.001u 0)
-x1 pd_in1 vb_cg1 vlo_cm1 vref1 ib_tia1 ib_dac1 pd1 pdb1 vdda1 vssa vddd1 lm_bias
+x1 pd_in1 vb_cg1 vlo_cm1 ib_tia1 ib_dac1 pd1 pdb1 vdda1 vssa vddd1 lm_bias
 rsense1 ib_tia1 tia1 1k
-xl1 vb_cg1 vlo_cm1 vref1 tia1 ib_dac1 vssa bias_loads
+xl1 vb_cg1 vlo_cm1 tia1 ib_dac1 vssa bias_loads
 
 * SUPPLY RAMP
 vdda2 vdda2 0 pwl(0 0 100n {vdd})
 vddd2 vddd2 0 pwl(0 0 100n {vddd})
 vpd2 pd_in2 0 0
-x2 pd_in2 vb_cg2 vlo_cm2 vref2 ib_tia2 ib_dac2 pd2 pdb2 vdda2 vssa vddd2 lm_bias
+x2 pd_in2 vb_cg2 vlo_cm2 ib_tia2 ib_dac2 pd2 pdb2 vdda2 vssa vddd2 lm_bias
 rsense2 ib_tia2 tia2 1k
-xl2 vb_cg2 vlo_cm2 vref2 tia2 ib_dac2 vssa bias_loads
+xl2 vb_cg2 vlo_cm2 tia2 ib_dac2 vssa bias_loads
 
 .control
 tran 1n 8u 0 1n uic

@@ -8,7 +8,7 @@ rrf rf_src rf_in 50
 
 .include include/harness.sp
 .param lo_on=0
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 0 vddd 0 control_hold
 
 .control
 op

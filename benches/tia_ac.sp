@@ -11,13 +11,7 @@ ibias vdda ib_tia dc 20u pwl(0 20u 100n 20u 101n 0)
 vpd pd vssa dc 0 pwl(0 0 100n 0 101n {vdd})
 vpdb pdb vssa dc {vdd} pwl(0 {vdd} 100n {vdd} 101n 0)
 
-* REFERENCE
-xrep vrep vrep vdda vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-irep vrep vssa 14u
-ebuf vref vssa vrep vssa 1
+vhold hold vssa 0
 
 * SOURCE
 * The AC test current rides on the ifn sink.
@@ -27,7 +21,7 @@ iqn ifn vssa dc 0.28m ac 1 pwl(0 0.28m 100n 0.28m 101n 0)
 
 * DEVICE UNDER TEST
 * Only lm_tia is fed through vtia.
-xtia ifn vref if_out ib_tia pd vdda_tia vssa lm_tia
+xtia ifn ifp vref if_out ib_tia hold pd vdda_tia vssa lm_tia
 rload if_out vssa 10k
 cload if_out vssa 5p
 

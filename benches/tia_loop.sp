@@ -7,23 +7,18 @@ ibias vdda ib_tia 20u
 vpd pd vssa 0
 vpdb pdb vssa {vdd}
 
-* REFERENCE
-* A replica of the mirror diode at the same density sets vref at every corner,
-* and an ideal buffer makes it a stiff source.
-xrep vrep vrep vdda vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-irep vrep vssa 14u
-ebuf vrefb vssa vrep vssa 1
-
 * LOOP INJECTION
 * Rf, Cf and the inverting gate all sit on net sum inside lm_tia, so no port
-* can be opened in series. The AC voltage goes in series with the vref port
-* instead, and the loop gain is the return at sum over the error voltage
-* between the non-inverting gate (behind the reference filter) and sum. Every
-* DC path stays closed.
-vinj vref vrefb dc 0 ac 1
+* can be opened in series. The AC voltage goes in series with the reference
+* input from ifp instead, and the loop gain is the return at sum over the error
+* voltage between the non-inverting gate (behind the reference filter) and sum.
+* Every DC path stays closed.
+vinj ref ifp dc 0 ac 1
+* The injection's return current through the parasitics of the reference filter and
+* its bypass switch would reach ifn through the mirror and read as loop gain, so
+* ifp is held at AC ground. With the bench sinks, ifp is outside the TIA's loop.
+cifp ifp vssa 1n
+vhold hold vssa 0
 
 * SOURCE
 * The bench sinks stand in for the quad.
@@ -32,7 +27,7 @@ iqp ifp vssa 0.28m
 iqn ifn vssa 0.28m
 
 * DEVICE UNDER TEST
-xtia ifn vref if_out ib_tia pd vdda vssa lm_tia
+xtia ifn ref vref if_out ib_tia hold pd vdda vssa lm_tia
 rload if_out vssa 10k
 cload if_out vssa 5p
 
@@ -40,7 +35,7 @@ cload if_out vssa 5p
 op
 ac dec 50 1k 3g
 
-let loop = v(ifn) / (v(xtia.vref_filtered) - v(ifn))
+let loop = v(ifn) / (v(vref) - v(ifn))
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac dc_loop_gain_db find loop_db at=1k

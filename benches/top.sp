@@ -10,7 +10,7 @@ rrf rf_src rf_in 50
 
 .control
 save v(if_out) v(scan_en) v(scan_out) v(done) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(comp_clk) v(xtop.xtia.vref_filtered) v(xtop.xcomp.innf)
++ v(comp_clk) v(xtop.vref) v(xtop.xcomp.innf)
 tran 20p 1.5u 0 20p
 
 * trimmed code before and after the scan, and the scanned bits, MSB first
@@ -43,7 +43,7 @@ print scan_errors
 
 * OTA reference against the comparator's at the MSB strobe
 meas tran t_strobe when v(comp_clk)=$&half_vdd rise=1
-meas tran vref_ota find v(xtop.xtia.vref_filtered) at=$&t_strobe
+meas tran vref_ota find v(xtop.vref) at=$&t_strobe
 meas tran vref_comparator find v(xtop.xcomp.innf) at=$&t_strobe
 let vref_match_mv = (vref_ota - vref_comparator)*1e3
 let strobe_ns = t_strobe*1e9

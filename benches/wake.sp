@@ -10,7 +10,7 @@ rrf rf_src rf_in 50
 * pd falls at 200 ns with a 100 ps edge, through the pd buffer
 .include include/harness.sp
 vpd pd_level 0 pwl(0 {vddd} 200n {vddd} 200.1n 0)
-xctl code4 code3 code2 code1 code0 half comp_clk pd pd_level vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd pd_level 0 vddd 0 control_hold
 
 .control
 save v(if_out)

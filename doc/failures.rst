@@ -76,6 +76,52 @@ TIA
 * **Bypass opened too early.** A 0.8 pF timer opened the bypass 141 ns after enable at
   ff_hot, before vref had settled, which left up to 5 mV. The timer is 3.6 pF.
 
+TIA reference
+-------------
+
+Figures in this section are from ``signoff sim`` runs of signoff/launchmix.toml (drawn
+core extracted) while the reference was moved to ifp.
+
+* **Systematic offset from the vref replica.** The TIA's reference came from a replica of
+  the mirror diode in lm_bias, hung directly on vdda, while the mirror diode sits behind
+  its header and drops another 17 mV once the LO runs. ifn then sat 22 to 26 mV above
+  ifp, and the quad's drain sensitivity (1.5 mS at tt, 2.7 mS at ss_cold) turned that into
+  +38 mV of untrimmed offset at tt and +60 mV at ss_cold. The codes found lay from 21 to 31
+  and top ended at code 31 at ss_cold. The OTA's reference and the comparator's now come
+  from ifp through the existing 0.5 MHz filter, and the replica is gone. top finds code 16
+  at tt, ss_cold and ff_hot without mismatch.
+* **Gain while the bypass conducts.** With ifp as the reference, ifn follows ifp at the IF
+  while the bypass is on, and the gain rises by 4.7 dB at 20 MHz at ss_cold (wake: 19.6 dB
+  against 14.95 dB after the release). The old timer released 1.3 to 2.7 us after enable,
+  which would have left the gain off its final value past 2 us. The timer is now 156 kohm
+  of res_high_po on 3.6 pF, whose release starts 0.25 to 0.46 us after enable, and lm_tia
+  takes half as hold, so the bypass stays on while a search runs. wake reads 0.27 to
+  0.47 us over the three corners.
+* **Comparator tap lagging the reference.** The reference follows ifp through each DAC
+  step of the search, and ifp moves by a few mV with the code. The comparator's 7 kohm and
+  5 pF tap lagged 2.8 mV behind the OTA's reference 25 ns after the first step at tt, and
+  1.5 mV at the MSB strobe at ss_cold (row vref_settled), where the bypass had just come
+  back on. The tap resistor is now 2.3 kohm (12 ns). vref_settled reads 0.001 to 0.26 mV,
+  and the kick shift in the comp bench -0.13 to -0.67 mV (it was -0.24 to -0.98 mV).
+* **Reference filter settling through the measurement.** A bench that starts enabled takes
+  its operating point with the LO stopped. Once the LO ran, ifp dropped by about 17 mV and
+  the filtered reference followed it with 0.34 us, so the IF output ramped through the
+  200 ns window and the ramp leaked into the 5 MHz bin (conv at tt read 17.16 dB against
+  17.75 dB in top, and 200 ns windows at other start times read 16.8 to 18.6 dB). Such
+  benches now hold half high for the first 150 ns through control_hold, as the timer holds
+  the bypass at a real wake-up, and the model's if_lo deck holds it for 50 ns and runs
+  450 ns. Its transimpedance then reads within 1 ohm in every later window.
+* **Loop gain read through the mirror.** tia_loop injects its AC voltage in series with
+  the reference input. With that input on ifp, the injection's return current through the
+  filter and bypass parasitics reached ifn through the mirror and read as loop gain up to
+  1.3 GHz (phase margin 407 deg). The bench holds ifp at AC ground with 1 nF, since its
+  sinks keep ifp outside the TIA's loop, and reads 76.8 to 94.8 deg.
+* **Time points on the edge grid.** After the reference change, write-backs of two seeds
+  stopped with 'timestep too small' at 225 ns and 250 ns, on edges of scan_load and pd.
+  With steps held at 40 ps and no other event, the time points marched on a 40 ps grid and
+  landed within rounding of control edges on the 5 ns grid. The offset decks cap the step
+  at 39 ps and keep 40 ps for their output grid.
+
 Trim loop
 ---------
 

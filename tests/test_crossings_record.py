@@ -6,7 +6,7 @@ LOGS = {
     "startup": "settle_us = 0.28",
     "comp": "trip_mv = -1.99e-01\nkick_shift_mv = -2.83e-01",
     "trimdac": "dnl_max_lsb          =  2.5e-03 from=  1e-06 to=  2e-06",
-    "bypass": "release_us = 1.34\nkick_mv = 0.83",
+    "bypass": "closed_us = 0.47\nhold_closed_ns = 154.8\nkick_mv = 0.83",
 }
 
 
@@ -29,12 +29,13 @@ def test_every_figure_in_its_column(tmp_path):
     lines, missing = crossings_record.record(tmp_path, ["ss_cold"])
     assert missing == []
     assert "| ss_cold | 17.00 dB | 16.80 dB | 0.20 dB | yes |" in lines
-    assert lines[-1] == "| ss_cold | -11.50 | 80.2 | 0.280 | -0.283 | 0.0025 | 1.34 | 0.83 |"
+    assert lines[-1] == "| ss_cold | -11.50 | 80.2 | 0.280 | -0.283 | 0.0025 | 0.47 | 155 | 0.83 |"
 
 
 def test_a_missing_run_is_listed(tmp_path):
     make_work(tmp_path, "ff_hot", skip=("bypass",))
     lines, missing = crossings_record.record(tmp_path, ["ff_hot"])
-    assert lines[-1].endswith("| missing | missing |")
-    assert missing == ["bypass at ff_hot: no release_us", "bypass at ff_hot: no kick_mv"]
+    assert lines[-1].endswith("| missing | missing | missing |")
+    assert missing == ["bypass at ff_hot: no closed_us", "bypass at ff_hot: no hold_closed_ns",
+                       "bypass at ff_hot: no kick_mv"]
     assert crossings_record.main([str(tmp_path), "ff_hot"]) == 1

@@ -7,7 +7,6 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=pd_in}
 C {opin.sym} -400 40 0 0 {name=p2 lab=vb_cg}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vlo_cm}
-C {opin.sym} -400 120 0 0 {name=p4 lab=vref}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ib_tia}
 C {opin.sym} -400 200 0 0 {name=p6 lab=ib_dac}
 C {opin.sym} -400 240 0 0 {name=p7 lab=pd}
@@ -404,25 +403,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4200 0 0 {name=CVB W=30 L=30 MF=1 model=cap_
 C {lab_pin.sym} 0 4170 0 1 {name=l171 lab=vb_cg}
 C {lab_pin.sym} 0 4230 0 1 {name=l172 lab=vssa}
 T {1.8 pF, 35 ohm at 2.45 GHz for the M3 and M4 gates} 160 4180 0 0 0.25 0.25 {}
-T {VREF REPLICA} 0 4540 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4600 0 0 {name=MVR W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 4630 0 1 {name=l173 lab=vref}
-C {lab_pin.sym} -20 4600 0 0 {name=l174 lab=vref}
-C {lab_pin.sym} 20 4570 0 1 {name=l175 lab=vdda}
-C {lab_pin.sym} 20 4600 0 1 {name=l176 lab=vdda}
-T {two mirror fingers at 14 uA} 160 4580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 4600 0 0 {name=MNVR W=24.88 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 4570 0 1 {name=l177 lab=vref}
-C {lab_pin.sym} 880 4600 0 0 {name=l178 lab=nb}
-C {lab_pin.sym} 920 4630 0 1 {name=l179 lab=vssa}
-C {lab_pin.sym} 920 4600 0 1 {name=l180 lab=vssa}
-T {28 uA} 1060 4580 0 0 0.25 0.25 {}
 T {VLO_CM REPLICA} 0 4940 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MLOS W=10 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

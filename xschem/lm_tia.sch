@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=sum}
-C {ipin.sym} -400 -280 0 0 {name=p2 lab=vref}
+C {ipin.sym} -400 -280 0 0 {name=p2 lab=ref}
+C {opin.sym} -400 -160 0 0 {name=p8 lab=vref}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=if_out}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=ib_tia}
+C {ipin.sym} -400 -140 0 0 {name=p9 lab=hold}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=pd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=vssa}
@@ -105,7 +107,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -230 0 1 {name=l17 lab=n2}
-C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=vref_filtered}
+C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 720 -200 0 1 {name=l20 lab=tail}
 T {body on tail, so no body effect at the 1.0 V ss_cold common mode} 770 -220 0 0 0.2 0.2 {}
@@ -477,27 +479,26 @@ C {lab_pin.sym} 4220 430 0 1 {name=l101 lab=vdd1}
 C {lab_pin.sym} 4220 400 0 1 {name=l102 lab=vdda}
 T {std-Vt head switch for the LVT loads, 25 mV drop} 4270 380 0 0 0.2 0.2 {}
 T {REFERENCE FILTER} 4916 -620 0 0 0.3 0.3 {}
-T {vref reaches M2 through its own RC, because the OTA gives vref the noise gain of the high-impedance mirror output.} 4916 -580 0 0 0.2 0.2 {}
-T {The filter sits here at the OTA input, so the route from lm_bias is filtered too and no block gains a port.} 4916 -560 0 0 0.2 0.2 {}
-T {MBYP shorts RFL from enable until the timer ramp trips MDETP and MDETN, so the filter never lags vref while the search strobes.} 4916 -540 0 0 0.2 0.2 {}
-T {The ramp is an RC from vdda, which starts the release 1.3 us (ff_hot) to 2.7 us (ss_cold) after enable, past the trim search and its scan-out.} 4916 -500 0 0 0.2 0.2 {}
-T {MBYP kicks the filtered vref by about 0.5 mV as it opens, so the release must come after every offset reading of the trim sequence.} 4916 -480 0 0 0.2 0.2 {}
-T {It is timed here rather than by the trim logic, because in the field the macro wakes with no search.} 4916 -520 0 0 0.2 0.2 {}
+T {The reference is ifp, the mirror diode, so the OTA holds ifn at the level of ifp at every corner and code, and only mismatch is left to trim.} 4916 -580 0 0 0.2 0.2 {}
+T {ifp reaches M2 through its own RC, because the OTA gives its reference the noise gain of the high-impedance mirror output, and because with ifn following ifp at the IF the gain rises by 3 to 5 dB.} 4916 -560 0 0 0.2 0.2 {}
+T {MBYP shorts RFL from enable until the timer trips MDETP and MDETN, so the filter starts at ifp, and again while hold is high, so the reference follows each DAC step of the search.} 4916 -540 0 0 0.2 0.2 {}
+T {The timer opens the bypass 0.25 us (ff_hot) to 0.46 us (ss_cold) after enable, well inside the wake-up budget, because the gain changes as it opens.} 4916 -520 0 0 0.2 0.2 {}
+T {MBYP kicks vref by under 1 mV as it opens, so the offset is read after it has closed, 0.78 us after enable with no search and 0.35 us after done.} 4916 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
 L=84
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 5000 -430 0 1 {name=l104 lab=vref}
-C {lab_pin.sym} 5000 -370 0 1 {name=l105 lab=vref_filtered}
+C {lab_pin.sym} 5000 -430 0 1 {name=l104 lab=ref}
+C {lab_pin.sym} 5000 -370 0 1 {name=l105 lab=vref}
 C {lab_pin.sym} 4980 -400 0 0 {name=l106 lab=vssa}
 T {83 kohm, 0.5 MHz corner with CFL1 and CFL2} 5070 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -200 0 0 {name=CFL1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -230 0 1 {name=l107 lab=vref_filtered}
+C {lab_pin.sym} 5000 -230 0 1 {name=l107 lab=vref}
 C {lab_pin.sym} 5000 -170 0 1 {name=l108 lab=vdda}
-T {1.8 pF each, returned to vdda as vref is} 5070 -220 0 0 0.2 0.2 {}
+T {1.8 pF each, returned to vdda as ifp is} 5070 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CFL2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -30 0 1 {name=l109 lab=vref_filtered}
+C {lab_pin.sym} 5000 -30 0 1 {name=l109 lab=vref}
 C {lab_pin.sym} 5000 30 0 1 {name=l110 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 0 0 {name=MBYP
 W=4
@@ -513,11 +514,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 5020 170 0 1 {name=l111 lab=vref}
+C {lab_pin.sym} 5020 170 0 1 {name=l111 lab=ref}
 C {lab_pin.sym} 4980 200 0 0 {name=l112 lab=bypass_gate}
-C {lab_pin.sym} 5020 230 0 1 {name=l113 lab=vref_filtered}
-C {lab_pin.sym} 5020 200 0 1 {name=l114 lab=vref}
-T {bypass, well on vref, so no body effect at the 1.0 V ss_cold vref} 5070 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5020 230 0 1 {name=l113 lab=vref}
+C {lab_pin.sym} 5020 200 0 1 {name=l114 lab=ref}
+T {bypass, well on ifp, so no body effect at the 0.97 V ss_cold level} 5070 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5700 -400 0 0 {name=MTIM
 W=0.42
 L=0.35
@@ -537,15 +538,15 @@ C {lab_pin.sym} 5680 -400 0 0 {name=l116 lab=pd}
 C {lab_pin.sym} 5720 -370 0 1 {name=l117 lab=timer_top}
 C {lab_pin.sym} 5720 -400 0 1 {name=l118 lab=vdda}
 T {head switch, so RTIM draws nothing in power-down} 5770 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5500 -300 0 0 {name=RTIM
-L=130
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 5500 -300 0 0 {name=RTIM
+L=140
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 5500 -330 0 1 {name=l150 lab=timer_top}
 C {lab_pin.sym} 5500 -270 0 1 {name=l151 lab=timer}
 C {lab_pin.sym} 5480 -300 0 0 {name=l152 lab=vssa}
-T {0.96 Mohm, RC 3.5 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
+T {156 kohm of res_high_po, whose temperature coefficient ngspice models. RC 0.57 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 -200 0 0 {name=MKT
 W=0.42
 L=0.15
@@ -606,9 +607,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 6420 -230 0 1 {name=l131 lab=bypass_on}
 C {lab_pin.sym} 6380 -200 0 0 {name=l132 lab=timer}
-C {lab_pin.sym} 6420 -170 0 1 {name=l133 lab=vssa}
+C {lab_pin.sym} 6420 -170 0 1 {name=l133 lab=det_mid}
 C {lab_pin.sym} 6420 -200 0 1 {name=l134 lab=vssa}
-T {bypass_on falls once the ramp passes the inverter threshold} 6470 -220 0 0 0.2 0.2 {}
+T {bypass_on falls once the ramp passes the gate threshold and hold is low} 6470 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 0 0 0 {name=MSL1
 W=0.42
 L=0.35
@@ -668,3 +669,78 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 600 0 0 {name=CSLW model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 6400 570 0 1 {name=l147 lab=bypass_gate}
 C {lab_pin.sym} 6400 630 0 1 {name=l148 lab=vssa}
 T {0.2 pF} 6470 580 0 0 0.2 0.2 {}
+T {SEARCH HOLD} 7016 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 -400 0 0 {name=MHP
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7120 -430 0 1 {name=l201 lab=vdda}
+C {lab_pin.sym} 7080 -400 0 0 {name=l202 lab=hold}
+C {lab_pin.sym} 7120 -370 0 1 {name=l203 lab=hold_b}
+C {lab_pin.sym} 7120 -400 0 1 {name=l204 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 -200 0 0 {name=MHN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7120 -230 0 1 {name=l205 lab=hold_b}
+C {lab_pin.sym} 7080 -200 0 0 {name=l206 lab=hold}
+C {lab_pin.sym} 7120 -170 0 1 {name=l207 lab=vssa}
+C {lab_pin.sym} 7120 -200 0 1 {name=l208 lab=vssa}
+T {hold comes from the trim logic at vddd} 7170 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 0 0 0 {name=MDETP2
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7120 -30 0 1 {name=l209 lab=vdda}
+C {lab_pin.sym} 7080 0 0 0 {name=l210 lab=hold_b}
+C {lab_pin.sym} 7120 30 0 1 {name=l211 lab=bypass_on}
+C {lab_pin.sym} 7120 0 0 1 {name=l212 lab=vdda}
+T {keeps bypass_on high while a search runs} 7170 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 200 0 0 {name=MDETN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7120 170 0 1 {name=l213 lab=det_mid}
+C {lab_pin.sym} 7080 200 0 0 {name=l214 lab=hold_b}
+C {lab_pin.sym} 7120 230 0 1 {name=l215 lab=vssa}
+C {lab_pin.sym} 7120 200 0 1 {name=l216 lab=vssa}

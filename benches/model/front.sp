@@ -6,7 +6,7 @@ model front: RF stage and quad into held IF nodes, quad static
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pd_in 0 0
-xbias pd_in vb_cg vlo_cm vref ib_tia ib_dac pd pdb vdda 0 vddd lm_bias
+xbias pd_in vb_cg vlo_cm ib_tia ib_dac pd pdb vdda 0 vddd lm_bias
 xcore rf_in lo_p_g lo_n_g ifp ifn vb_cg pd pdb vdda 0 lm_core
 
 * RF, 50 ohm
@@ -30,21 +30,31 @@ venvelope envelope 0 pwl(0 {a1} {step_len} {a1} {step_len+1n} {a2} {2*step_len} 
 
 * HELD NODES
 * Gates and IF nodes are set from the operating point in the control section: the
-* gates around vlo_cm, ifp and ifn at vref, where the mirror and the TIA hold them.
+* gates around vlo_cm, ifp and ifn at the mirror diode's level, where the mirror and
+* the TIA hold them. rifp lets the diode find that level first.
 vgate_p lo_p_g 0 dc 1.5
 vgate_n lo_n_g 0 dc 1.5
-vifp ifp 0 dc 1.3
+vifp ifp_hold 0 dc 1.3
+rifp ifp_hold ifp 1e12
 vifn ifn 0 dc 1.3
 
 .control
-save i(vifp) i(vifn) v(vlo_cm) v(vref)
+save i(vifp) i(vifn) v(vlo_cm) v(ifp)
 op
 let cm_v = v(vlo_cm)
-let ref_v = v(vref)
 set cm = "$&cm_v"
+alter vgate_p dc = $cm
+alter vgate_n dc = $cm
+op
+let ref_v = v(ifp)
+set ref = "$&ref_v"
+alter vifn dc = $ref
+op
+let ref_v = v(ifp)
 set ref = "$&ref_v"
 alter vifp dc = $ref
 alter vifn dc = $ref
+alter rifp r = 1
 
 * COMMUTATION
 * Differential current into the held IF nodes at 2.45 GHz against the static gate voltage

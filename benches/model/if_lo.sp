@@ -5,7 +5,12 @@ model if_lo: IF transimpedance and offset with the LO running, RF off
 
 vrf rf_src 0 dc 0
 rrf rf_src rf_in 50
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 if_hold vddd 0 control_hold
+
+* LO START
+* As lo_start of control_hold, but held for 50 ns only, so the reference filter's bypass
+* is off by 0.27 us at every corner and the last 200 ns read the TIA as it mixes.
+vif_hold if_hold 0 dc 0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
 
 * IF TEST CURRENTS
 * Differential quad current at 5 MHz, near what -40 dBm of RF makes, and at 40 MHz for
@@ -18,7 +23,7 @@ iprobe_n 0 xtop.ifn dc 0 sin(0 {itest/2} {fprobe})
 
 .control
 save v(if_out) v(xtop.vref)
-tran 20p 250n 0 20p
+tran 20p 450n 0 20p
 linearize v(if_out) v(xtop.vref)
 wrdata if_lo.txt v(if_out) v(xtop.vref)
 .endc

@@ -15,7 +15,8 @@ COLUMNS = [
     ("startup", "settle_us", "Start-up (us)", "{:.3f}"),
     ("comp", "kick_shift_mv", "Kick shift (mV)", "{:.3f}"),
     ("trimdac", "dnl_max_lsb", "DAC step error (LSB)", "{:.4f}"),
-    ("bypass", "release_us", "Bypass release (us)", "{:.2f}"),
+    ("bypass", "closed_us", "Bypass off after enable (us)", "{:.2f}"),
+    ("bypass", "hold_closed_ns", "Bypass off after the search (ns)", "{:.0f}"),
     ("bypass", "kick_mv", "Release step on the filtered vref (mV)", "{:.2f}"),
 ]
 # a print line, or a .meas line with its from=, to= or at= after the value

@@ -26,8 +26,8 @@ set numdgt=10
 set ngbehavior=hsa
 """
 UNTRIMMED_WINDOW = (380e-9, 200e-9)  # start and length of each offset window
-TRIMMED_WINDOW = (0.88e-6, 200e-9)  # from just after done, through the scan-out
-WRITEBACK_WINDOW = (0.78e-6, 100e-9)  # to the end of the write-back run
+TRIMMED_WINDOW = (1.2e-6, 100e-9)  # once the reference filter has closed after done
+WRITEBACK_WINDOW = (1.03e-6, 100e-9)  # to the end of the write-back run
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
