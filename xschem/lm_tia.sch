@@ -74,9 +74,9 @@ T {reference diode of MO, same density} 70 -20 0 0 0.2 0.2 {}
 T {INPUT STAGE} 616 -560 0 0 0.3 0.3 {}
 T {M1 and M2 sit in their own p-well inside deep n-well} 616 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1
-W=20
+W=40
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,11 +91,11 @@ C {lab_pin.sym} 720 -430 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 680 -400 0 0 {name=l14 lab=sum}
 C {lab_pin.sym} 720 -370 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 720 -400 0 1 {name=l16 lab=tail}
-T {LVT pair, 50 uA each, gm/Id 18} 770 -420 0 0 0.2 0.2 {}
+T {LVT pair, 100 uA each, gm/Id 18} 770 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M2
-W=20
+W=40
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,9 +112,9 @@ C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 720 -200 0 1 {name=l20 lab=tail}
 T {body on tail, so no body effect at the 1.0 V ss_cold common mode} 770 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MT
-W=20
+W=40
 L=1
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,11 +129,11 @@ C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=ib_tia}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vssa}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=vssa}
-T {tail 100 uA, Vds 0.33 V at ss_cold against Vdsat 0.14 V} 770 -20 0 0 0.2 0.2 {}
+T {tail 200 uA, Vds 0.32 V at ss_cold against Vdsat 0.14 V} 770 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M3
-W=28
+W=56
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,9 +150,9 @@ C {lab_pin.sym} 720 230 0 1 {name=l27 lab=n1}
 C {lab_pin.sym} 720 200 0 1 {name=l28 lab=vdda}
 T {LVT diode loads, Vsg 0.42 to 0.77 V} 770 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M4
-W=28
+W=56
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,9 +169,9 @@ C {lab_pin.sym} 720 430 0 1 {name=l31 lab=n2}
 C {lab_pin.sym} 720 400 0 1 {name=l32 lab=vdda}
 T {keeps the pair drains above vref - Vth at ff_hot} 770 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M5
-W=28
+W=56
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,9 +188,9 @@ C {lab_pin.sym} 1420 -370 0 1 {name=l35 lab=o1}
 C {lab_pin.sym} 1420 -400 0 1 {name=l36 lab=vdda}
 T {1:1 to o1, L 0.5 for first-stage gain} 1470 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M8
-W=28
+W=56
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1420 -200 0 1 {name=l40 lab=vdda}
 T {1:1 to the NMOS mirror} 1470 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M9
 W=10
-L=0.5
+L=1.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,9 +225,10 @@ C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=n9}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vssa}
 T {NMOS mirror turns the M2 side onto o1} 1470 -20 0 0 0.2 0.2 {}
+T {L 1.5 holds its gm to a third of the pair's, so its noise stays small at the input} 1470 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M10
 W=10
-L=0.5
+L=1.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -295,7 +296,7 @@ T {1.55 kohm, LHP zero near the output pole} 2170 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l60 lab=nc}
 C {lab_pin.sym} 2100 230 0 1 {name=l61 lab=if_out}
-T {1 pF, loop gain crossing 105 to 150 MHz} 2170 180 0 0 0.2 0.2 {}
+T {1 pF, loop gain crossing 185 to 310 MHz} 2170 180 0 0 0.2 0.2 {}
 T {FEEDBACK} 2716 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RF
 L=3.14
@@ -477,7 +478,7 @@ C {lab_pin.sym} 4220 370 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} 4180 400 0 0 {name=l100 lab=pd}
 C {lab_pin.sym} 4220 430 0 1 {name=l101 lab=vdd1}
 C {lab_pin.sym} 4220 400 0 1 {name=l102 lab=vdda}
-T {std-Vt head switch for the LVT loads, 25 mV drop} 4270 380 0 0 0.2 0.2 {}
+T {std-Vt head switch for the LVT loads, 45 to 57 mV drop} 4270 380 0 0 0.2 0.2 {}
 T {REFERENCE FILTER} 4916 -620 0 0 0.3 0.3 {}
 T {The reference is ifp, the mirror diode, so the OTA holds ifn at the level of ifp at every corner and code, and only mismatch is left to trim.} 4916 -580 0 0 0.2 0.2 {}
 T {ifp reaches M2 through its own RC, because the OTA gives its reference the noise gain of the high-impedance mirror output, and because with ifn following ifp at the IF the gain rises by 3 to 5 dB.} 4916 -560 0 0 0.2 0.2 {}
