@@ -39,8 +39,8 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
                     lm_rfstage                               |                 lm_mirror               |
  lo_p, lo_n -- lm_loin (AC coupling, 200 ohm termination) ---+                         Rf || Cf         |
                                                                           if_out <-- OTA (-) <---------+
- lm_bias: constant-gm core, start-up, fail-safe pd; vb_cg, vlo_cm,                       (+) vref
-          vref (mirror replica), bias currents                                                |
+ lm_bias: constant-gm core, start-up, fail-safe pd;                 ifp -- RC filter --> (+) vref
+          vb_cg, vlo_cm, bias currents                              (bypass at enable and while half)
  lm_trimdac: 5-bit steering DAC, ifp or ifn  <-- code[4:0] -- lm_trim (SAR, scan) <-- lm_comp (if_out vs vref)
 ```
 
@@ -50,10 +50,10 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 | lm_quad | xschem, drawn | four LVT switches in an A B B A row of p-wells, each pair's wells tied to its source |
 | lm_mirror | xschem, drawn | LVT PMOS mirror in an n-well behind a standard-threshold header, LO-ripple capacitors |
 | lm_loin | xschem | LO coupling, 200 ohm termination, gate bias resistors |
-| lm_tia | xschem | two-stage Miller OTA, Rf 1 kohm, Cf 1.5 pF, its own vref filter (0.5 MHz) with a self-timed bypass after enable |
+| lm_tia | xschem | two-stage Miller OTA, Rf 1 kohm, Cf 1.5 pF, its reference vref taken from ifp through a 0.5 MHz filter, bypassed from enable for 0.25 to 0.46 us and while a search runs (half) |
 | lm_trimdac | xschem | 5-bit binary steering DAC and the search half unit |
-| lm_comp | xschem | dynamic preamplifier, StrongARM latch, SR latch, own vref RC tap |
-| lm_bias | xschem | constant-gm reference, replicas for vb_cg, vlo_cm and vref, pd shifter |
+| lm_comp | xschem | dynamic preamplifier, StrongARM latch, SR latch, own RC tap (12 ns) on vref |
+| lm_bias | xschem | constant-gm reference, replicas for vb_cg and vlo_cm, pd shifter |
 | lm_core | SPICE | lm_rfstage, lm_quad and lm_mirror, and the p-well junction that Magic's extraction leaves out |
 | lm_top | SPICE | every analog leaf |
 | lm_trim | SystemVerilog | SAR controller, code register, non-destructive scan; placed and routed by the stock OpenROAD flow (flow/) |
