@@ -152,7 +152,7 @@ and offset testbenches drive, at a 40 MHz clock.
      - 1 or more
      - before enable
    * - 2
-     - pd low (enable). Wait for the bias, the TIA and the OTA's vref filter to settle.
+     - pd low (enable), with the LO running. Wait for the bias and the TIA to settle.
      - 22
      - 0 to 0.54 us
    * - 3
@@ -174,12 +174,17 @@ The whole step takes about 1.0 us from enable, or 40 clocks. Reading the code ne
 changes it. A start while a search runs is ignored, and pd during a search abandons it
 and restores the code held before it.
 
-The OTA's vref filter is bypassed from enable until its own timer opens the bypass, 1.3 us
-(ff_hot) to 2.7 us (ss_cold) after enable (bypass bench on the schematic lm_bias and lm_tia,
-CI run of commit 5392c5f, and 1.3 to 2.8 us over the ten crossing corners in make crossings). The whole trim step, and the offset bench's readings after it, fall inside
-that time. As the bypass opens it puts 0.2 to 0.8 mV on the filtered vref, which reaches
-the IF output with the TIA's noise gain and decays with 0.34 us. The filter resistor carries
-no current at DC, so the settled offset does not depend on the bypass.
+The TIA's reference vref is ifp, the mirror diode, seen through a 0.5 MHz filter. Its
+bypass conducts from enable until the filter's own timer opens it, 0.25 us (ff_hot) to
+0.46 us (ss_cold) after enable, and again while the search runs, since half holds it. So
+the reference follows each step of the search, and the comparator strobes against the
+OTA's own reference. The bypass is off again 0.11 to 0.22 us after done (bypass bench on
+the schematic lm_bias and lm_tia, ``signoff sim`` runs while designing). As it opens it
+puts 0.2 to 0.6 mV on vref, which decays with 0.34 us. The testbenches read the trimmed
+offset 0.35 us after done. While the bypass conducts, the gain is 3 to 5 dB higher,
+because ifn then follows ifp at the IF. The LO must run from enable, so that the filter
+starts at the mixing level of ifp, which lies about 17 mV under its level with the LO
+stopped.
 
 Write-back at power-up
 ~~~~~~~~~~~~~~~~~~~~~~

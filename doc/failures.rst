@@ -202,6 +202,34 @@ Drawn core
 * **Long bleed mirror channels.** MBR at L 0.5 raised its Vsg and put M4R 26 mV into
   triode at ss_cold. L 0.35 stays, at 2.5 uA/um, which leaves M4R 0.154 V of margin.
 
+Input node
+----------
+
+The plan gives the RF input node 0.5 pF, and the extracted core carries 0.63 to 0.69 pF
+at 2.45 GHz. Split at ss_cold on the schematic (tt in brackets), g1 carries 379 fF
+(345 fF): M2's gate 136 fF, with its Cgd about doubled because n2 swings against g1,
+M1's gate 92 fF, M3's source 92 fF (68 fF, larger near triode at ss_cold), M3's p-well
+51 fF, and a few fF of junctions. The MIM array's metal4 plate adds 95 fF at rf_in, the
+13.6 pF array's series reactance appears as G_in^2/(w^2 C) (64 to 182 fF over the
+corners), and the drawn wiring adds about 90 fF. Three attempts were made on the
+schematic with the plate and the extracted wiring added as fixed capacitors. None was
+drawn.
+
+* **Denser fingers.** M1 to M4 and the bleed replica at 14 fingers of 5 um, and MPVB at
+  46 fingers so that the branch keeps its current. The node fell to 0.52 to 0.56 pF with
+  the wiring, s11 read -10.8 dB at ss_cold and every row held, but M3's headroom at
+  ss_cold fell from 43 to 23 mV, because the denser M1 lifts g1.
+* **Stacked coupling array.** The same stage on six cap_mim_m3_2 units of 29 x 29 um, each
+  over a cap_mim_m3_1 of the same size (20.4 pF), halves the series term for 26 fF more
+  plate. The node read 0.49 to 0.51 pF with the wiring, and bleed_balance failed at ss_cold
+  (0.769), because with 23 mV of nominal headroom M3 and M4 leave saturation in some seeds.
+* **Twelve fingers on the stacked array.** With MPVB at 50 fingers the node read 0.44 to
+  0.46 pF with the wiring (about 0.49 pF at 2.35 GHz and ff_hot), s11 -10.4 dB at ss_cold
+  and the gain 17.7 dB, but the headroom at ss_cold was 21 mV and bleed_balance read 0.756.
+
+More branch current does not help, because it lifts g1 further. The budget needs about
+20 mV of headroom at ss_cold from outside the input node first, so it stays listed.
+
 Trim logic and its flow
 -----------------------
 
@@ -232,6 +260,46 @@ Model
   comes out at 0.20 to 0.34 mA (CI run of commit 5392c5f), near the 0.26 mA each side
   carries at DC, and in the power-sweep record the model's P1dB is within 0.8 dB of the
   transistors' on the extracted core.
+
+Noise
+-----
+
+The DSB estimate at tt read 18.24 dB on the extracted core, with 11.08 dB from the RF
+part, so 15 dB needs about two thirds of the IF noise power removed. The bleed replica's
+filter resistor RF1 made 28 %, the OTA pair and its NMOS mirror 21 %. Three attempts were
+made, each judged by the five largest contributors the noise bench prints.
+
+* **Bleed filter at 0.5 MHz.** RF1 at L 100 and its capacitor as two 28 x 28 um units
+  (schematic, the core not redrawn) took RF1 from 19.7 to 3.8 nV/rtHz and the estimate
+  from 17.36 to 16.47 dB on the schematic. The bleed gate then charges for microseconds
+  after enable and the IF level drifts with it, 70 mV between 1 and 3 us at ss_cold. A
+  wake run over 3.2 us read 1.08 us at ss_cold, and the trim failed: two seeds read 96
+  and 98 mV untrimmed, both searches ended at code 31, and the write-backs read up to
+  36 mV. The filter stays at 5 MHz until it has its own bypass, held from enable through
+  the search.
+* **OTA first stage.** The pair, its loads and its tail at twice the width and twice the
+  current (tail 200 uA), and M9 and M10 at L 1.5, took the share of the pair and mirror
+  from 21 % to 11 % and the estimate from 18.24 to 17.42 dB on the extracted core. The
+  loop crossing rose to 185 to 310 MHz, the phase margin fell to 57 deg, the IF
+  bandwidth at ss_cold rose from 23.2 to 35.0 MHz, and the supply current by 0.2 mA.
+  With the reference from ifp the estimate read 16.98 dB, but the untrimmed offset moved
+  by about -12 mV (CI run of commit 2c3e30c: -9 to -29 mV over the seeds, codes 11 to 15,
+  and top at code 13 and 14 without mismatch). At L 1.5 and twice the current the diode
+  M9 sits well above the gate level of M6, where M10's drain o1 sits, so the first
+  stage's PMOS mirrors run at unequal drain voltages. The old replica's +38 mV had hidden
+  it. M9 and M10 are now at twice the width and L 0.5, the density of the first cut, and
+  top finds code 16 again at tt. The estimate reads 17.25 dB, with a phase margin of
+  56.8 to 60.2 deg.
+* **Bias core noise through vb_cg.** The constant-gm core then made 15 % of the IF noise.
+  Shorting its outputs one at a time in a scratch .noise deck showed that it arrives as
+  common-mode current of the RF stage through vb_cg. 11 pF of MIM from pg to vdda took its
+  share to 7 % and the estimate to 17.10 dB, but bias start-up at ss_cold rose from 0.29
+  to 0.69 us, past the release of the OTA's reference filter bypass (0.46 us after enable
+  at ss_cold), so the filtered reference would start away from ifp's final level. It was
+  not kept.
+
+The row stays listed as missed. RF1 now leads with 30 % of the IF noise, then the quad's
+devices with about 5 % each.
 
 Trim over temperature
 ---------------------

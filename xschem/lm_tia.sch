@@ -207,9 +207,9 @@ C {lab_pin.sym} 1420 -170 0 1 {name=l39 lab=n9}
 C {lab_pin.sym} 1420 -200 0 1 {name=l40 lab=vdda}
 T {1:1 to the NMOS mirror} 1470 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M9
-W=10
-L=1.5
-nf=2
+W=20
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -225,11 +225,11 @@ C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=n9}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vssa}
 T {NMOS mirror turns the M2 side onto o1} 1470 -20 0 0 0.2 0.2 {}
-T {L 1.5 holds its gm to a third of the pair's, so its noise stays small at the input} 1470 0 0 0 0.2 0.2 {}
+T {twice the width at twice the current, so n9 sits at the gate level of M6 as o1 does and the mirror adds no systematic offset} 1470 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M10
-W=10
-L=1.5
-nf=2
+W=20
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -296,7 +296,7 @@ T {1.55 kohm, LHP zero near the output pole} 2170 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l60 lab=nc}
 C {lab_pin.sym} 2100 230 0 1 {name=l61 lab=if_out}
-T {1 pF, loop gain crossing 185 to 310 MHz} 2170 180 0 0 0.2 0.2 {}
+T {1 pF, loop gain crossing 200 to 350 MHz} 2170 180 0 0 0.2 0.2 {}
 T {FEEDBACK} 2716 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RF
 L=3.14
