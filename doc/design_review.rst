@@ -6,8 +6,10 @@ had no part in it and got only the requirements and the plan. They worked concre
 cases through it by hand and reported ten faults (R1 to R10), each fixed in the plan
 before any circuit was drawn. A second reading of the plan later reported two more cases
 (S1, S2), and a review of the revised plan after the first cut five more (T1 to T5).
-The table keeps the failing case, its severity, the fix, and the test or run
-that covers it, with what that run showed on the schematic.
+A review of the drawn core, the model and the logic reported ten more (U1 to U10), and a
+review of the plan revised after it four (V1 to V4). The table keeps the failing case, its
+severity, the fix, and the test or run that covers it, with what that run showed. Of the
+last two reviews it holds U1 and V1, whose fixes have landed. The others have no run yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,7 @@ that covers it, with what that run showed on the schematic.
      - M1 to M3 at W 400 um put about 1.2 pF on the RF input, S11 of -7 dB at 2.55 GHz at every corner.
      - blocks the design
      - M1 to M4 at 20 fingers of 5 um, M1 and M2 at L 0.15, M3 and M4 at L 0.2. The input coupling capacitor is eight cap_mim_m3_2 units (13.6 pF), whose reactance takes little of the match.
-     - s11 at every corner prints Im(Y_in)/omega at 2.35, 2.45 and 2.55 GHz beside s11_db, and core_s11 holds the extracted core alone. See T3 and T4 for the figures. The input node carries 0.63 to 0.70 pF on the extracted core, over the plan's 0.5 pF, and is listed (input_node_budget).
+     - s11 at every corner prints Im(Y_in)/omega at 2.35, 2.45 and 2.55 GHz beside s11_db, and core_s11 holds the extracted core alone. See T3 and T4 for the figures. The input node carries 0.63 to 0.69 pF on the extracted core, over the plan's 0.5 pF. Three attempts on the schematic (denser fingers, a stacked coupling array, both) reached 0.44 to 0.56 pF with the drawn wiring added, but the two that met 0.5 pF left M3 and M4 about 22 mV of headroom at ss_cold and lost bleed_balance there (doc/failures.rst, Input node), so the budget is listed (input_node_budget).
    * - R2
      - Reading the code out on scan_out shifted zeros into the code register that drives the DAC.
      - misses offset on every trimmed part
@@ -37,17 +39,17 @@ that covers it, with what that run showed on the schematic.
      - A successive-approximation search ends between zero and one step from the target: 18.2 mV of residual budget against 20 mV.
      - margin
      - A half unit steered from ifp to ifn during the search and back at done, so the search rounds.
-     - offset over 20 seeds at tt: -4.5 to +2.5 mV after trim (untrimmed -13.4 to +25.6 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. `make trim-residual` sweeps the model's untrimmed offset over two steps in 0.2 mV increments with lm_trim in the loop: 47 of 47 points within half a step (2.29 mV), largest +2.22 mV (doc/records/trim_residual.md).
+     - offset over 20 seeds at tt on the extracted core (CI run of commit d32013d): -2.99 to +2.22 mV after trim (untrimmed -24.4 to +20.2 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. `make trim-residual` sweeps the model's untrimmed offset over two steps in 0.2 mV increments with lm_trim in the loop: 47 of 47 points within half a step (2.29 mV), largest +2.22 mV (doc/records/trim_residual.md).
    * - R5
      - The bleed copied a reference current while the branch current is set by a voltage, so one quad side fell to 0.13 mA at ss_cold.
      - margin in CI, yield in silicon
      - Bleeders copy a full-size replica of M2 and M4 (M2R, M4R), filtered near 5 MHz, at 59 % of the branch at tt. The vb_cg replica in lm_bias has four fingers.
-     - Rows bleed_balance, bleed_share_p and bleed_share_n (tails bench, 20 seeds at tt, schematic): each tail 0.93 to 1.16 (ip) and 0.90 to 1.15 (in) of its value without mismatch, the sides within 0.90 to 1.10 of each other. With the first cut's W 10 replica the tails spread from 0.69 to 1.44, with five seeds outside 25 %.
+     - Rows bleed_balance, bleed_share_p and bleed_share_n (tails bench, 20 seeds at tt, schematic, CI run of commit d32013d): each tail 0.85 to 1.21 (ip) and 0.93 to 1.18 (in) of its value without mismatch, the sides within 0.83 to 1.10 of each other. The CI run of commit 5392c5f read 0.93 to 1.16 and 0.90 to 1.15 on the same core, with other draws, because the mismatch draws follow the order of the devices in the netlist and lm_bias and lm_tia have changed since. With the first cut's W 10 replica the tails spread from 0.69 to 1.44, with five seeds outside 25 %.
    * - R6
      - +3 dBm into a 100 ohm balanced termination gave 0.32 V per gate, and 0 dBm gave 0.21 V.
      - margin (datasheet drive)
      - 200 ohm differential termination, which the balun transforms to.
-     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core: 16.88 dB at ss_cold with 0 dBm of LO, against 16.99 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The final model, whose transimpedance falls with LO amplitude as an if_lo run showed (771 ohm at +3 dBm against 905 ohm at -6 dBm at tt), tracks the transistors within 0.2 dB at tt and ff_hot and within 1.1 dB at ss_cold.
+     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core (CI run of commit d32013d): 17.11 dB at ss_cold with 0 dBm of LO, against 17.30 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The final model, whose transimpedance falls with LO amplitude as an if_lo run showed (771 ohm at +3 dBm against 905 ohm at -6 dBm at tt), tracks the transistors within 0.2 dB at tt and ff_hot and within 1.1 dB at ss_cold.
    * - R7
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
@@ -57,12 +59,12 @@ that covers it, with what that run showed on the schematic.
      - With vddd off, pd read 0 and the macro turned on: about 3.7 mA at ff_hot.
      - misses powerdown_current
      - The pd shifter in lm_bias reads an absent vddd as power-down. The code register resets to 10000.
-     - pdown at ff_hot prints both states: 0.075 uA with pd high and 0.075 uA with vddd absent. The reset test of the logic bench reports no unknown output and code 10000 after reset (row logic_reset).
+     - pdown at ff_hot prints both states (CI run of commit d32013d): 0.077 uA with pd high and 0.129 uA with vddd absent (0.075 uA in both in the CI run of commit 5392c5f). The reset test of the logic bench reports no unknown output and code 10000 after reset (row logic_reset).
    * - R9
      - The StrongARM's kickback on the 2 kohm vref replica gave 12 mV of offset with the same sign on every die.
      - misses offset
      - Preamplifier with a weak clocked tail, cut once the latch has decided, and the comparator's own 7 kohm and 5 pF tap on vref.
-     - Row comparator_kickback (comp, every corner): trip point on the real replica against the static one -0.24 to -0.98 mV. Static trip offset within 0.36 mV.
+     - Row comparator_kickback (comp, every corner): trip point on the real replica against the static one -0.13 to -0.67 mV, and static trip offset within 0.74 mV (CI run of commit d32013d, tap at 2.3 kohm; at 7 kohm -0.24 to -0.98 mV and 0.36 mV).
    * - R10
      - Each quad side empties when the RF current amplitude reaches its DC current, about 10 dB before the TIA compresses, so a model fitted to the TIA alone is 10 dB optimistic.
      - margin (model and datasheet)
@@ -72,17 +74,17 @@ that covers it, with what that run showed on the schematic.
      - No bench checks conversion gain on the extracted core, and wiring and well capacitance at the quad tails could take gain below 6 dB while S11 hardly moves.
      - could ship below the main limit
      - signoff/launchmix.toml gives the three drawn leaves their layouts, so every row of the whole circuit runs on the extracted core.
-     - Rows gain and function on the extracted core (lm_core's three leaves extracted, fingers merged): conv 17.60 dB at tt, 16.99 dB at ss_cold, 17.68 dB at ff_hot; top after the trim sequence 17.56, 17.12 and 17.67 dB.
+     - Rows gain and function on the extracted core (lm_core's three leaves extracted, fingers merged): conv 17.78 dB at tt, 17.30 dB at ss_cold, 17.85 dB at ff_hot; top after the trim sequence 17.79, 17.39 and 17.84 dB (CI run of commit d32013d).
    * - S2
      - The trim code is found once at 27 C and reapplied from -40 to 85 C, while the offset bench trimmed and measured at one temperature.
      - could miss offset over temperature
      - ib_dac is flat within 0.15 % from -40 to 85 C at tt. The offset bench writes the code found back through the scan port, under pd with the LO stopped, in runs of its own at -40 C and 1.62 V and at 85 C and 1.98 V.
-     - Row trim_temperature over the 20 seeds at tt on the extracted core: offset after write-back -18.9 to +16.8 mV, worst in seed 18, code written equal to code found in every pass. The untrimmed offset is +20 to +58 mV, so two seeds trim to code 31, the end of the DAC (listed as offset_systematic).
+     - Row trim_temperature over the 20 seeds at tt on the extracted core (CI run of commit d32013d): offset after write-back -5.91 to +8.03 mV, worst in seed 12, code written equal to code found in every pass. With the first cut's reference the untrimmed offset was +20 to +58 mV, two seeds trimmed to code 31, and the write-backs read -18.9 to +16.8 mV.
    * - T1
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die
-     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC ramp (0.96 Mohm on 3.6 pF from vdda) ends it. The release starts 1.3 us (ff_hot) to 2.7 us (ss_cold) after enable, after the search and the offset readings of the trim sequence, and works alike in the field, where no search runs. The release puts 0.2 to 0.8 mV on the filter, which decays with 0.34 us. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, during or just after the search.
-     - Row vref_settled (top, every corner): the OTA's vref minus the comparator's at the MSB strobe -0.055 mV at tt, -0.642 mV at ss_cold, -0.076 mV at ff_hot. Row vref_filter_release (bypass, schematic lm_bias and lm_tia, CI run of commit 5392c5f): the release starts 1.93, 2.66 and 1.34 us after enable at tt, ss_cold and ff_hot, and 1.33 to 2.78 us over the ten crossing corners (make crossings). wake_up 0.29, 0.46 and 0.19 us. noise at tt: 18.24 dB DSB estimate on the extracted core (18.84 dB before the filter, on the first cut's schematic).
+     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC timer (156 kohm res_high_po on 3.6 pF from vdda) ends it, and again while half is high, so the reference also follows each step of the search. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, and the second (0.96 Mohm of res_xhigh_po) 1.3 to 2.7 us after enable, which V1 ruled out.
+     - Row vref_settled (top, every corner, CI run of commit d32013d): the OTA's vref minus the comparator's at the MSB strobe +0.095 mV at tt, +0.26 mV at ss_cold, -0.001 mV at ff_hot, with the comparator's tap at 2.3 kohm (at 7 kohm it read +1.48 mV at ss_cold). Rows vref_filter_closed and vref_filter_after_search (bypass, schematic lm_bias and lm_tia): the bypass is off 0.47, 0.66 and 0.34 us after enable at tt, ss_cold and ff_hot, and 155, 220 and 106 ns after the end of a search, before the offset readings at 0.78 us after enable and 0.35 us after done.
    * - T2
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim
@@ -103,13 +105,21 @@ that covers it, with what that run showed on the schematic.
      - blocks LVS
      - The schematic holds the eight units as separate instances.
      - signoff/core.toml: drc and lvs pass for lm_rfstage, lm_quad and lm_mirror, and the planted layout fault quad_finger (one quad finger on the other LO line) fails lvs.
+   * - U1
+     - Production trim at 27 C and 1.8 V on slow-NMOS material: with the TIA's reference from a replica on vdda, ifn sat 22 to 26 mV above ifp with the LO running, the quad's drain sensitivity made it +38 mV (tt) and +60 mV (ss_cold) of systematic offset, and the code saturated at 31 on 3 of 10 ss seeds.
+     - misses offset on slow wafers
+     - The OTA's reference and the comparator's come from ifp through the existing 0.5 MHz filter, and the vref replica is gone, so V(ifn) equals V(ifp) at DC at every corner and code. The OTA's NMOS mirror keeps the density of its PMOS loads, because at L 1.5 it put -12 mV of systematic offset back (doc/failures.rst, Noise).
+     - CI run of commit d32013d, extracted core: top without mismatch finds code 16 at tt, ss_cold and ff_hot (codes 26 at tt and 31 at ss_cold before). offset over 20 seeds at tt: untrimmed -24.4 to +20.2 mV (mean -0.25 mV), codes found 12 to 20, trimmed -2.99 to +2.22 mV, written back at -40 C, 1.62 V and 85 C, 1.98 V -5.91 to +8.03 mV (-19.1 mV worst before). Not run yet: the trim over the four process skews (make trim-process), the code band row, the DAC step measured in the circuit, and the quad's LO-to-IF coupling balance in the layout (U7).
+   * - V1
+     - With ifp as the reference, the filter's bypass changes the gain: while it conducts ifn follows ifp at the IF, so a release 1.3 to 2.8 us after enable leaves the gain off its final value past 2 us, and wake and top read it before the release.
+     - misses wake_up, hidden by the benches
+     - The bypass timer releases 0.25 to 0.46 us after enable and half holds the bypass on while a search runs. top reads its gain 0.2 us after the bypass has closed, and wake reads its final gain 0.7 us after the last release. Benches that start enabled hold half high for their first 150 ns (lo_start in control_hold), as the timer does at a wake-up, because the filter otherwise settles through their window.
+     - wake (CI run of commit d32013d, extracted core): 0.365, 0.46 and 0.265 us at tt, ss_cold and ff_hot. A wake run at ss_cold showed 19.6 dB at 20 MHz while the bypass conducts and 14.95 dB after it (signoff sim while designing, before the OTA change). top's gain 17.79, 17.39 and 17.84 dB. The 27 C write-back repeat is a record of make trim-ends.
 
 Runs
 ----
 
 Unless a row says otherwise, figures come from one ``signoff run
 signoff/launchmix.toml`` of the configuration as committed with this table, with the
-drawn core extracted (SIGNOFF OPEN, every transistor row met, the open items those of
-``signoff/pending``), and the drawn-core checks from ``signoff run signoff/core.toml``
-(SIGNOFF PASS). Figures marked as taken while designing come from ``signoff sim`` runs
+drawn core extracted, and the drawn-core checks from ``signoff run signoff/core.toml``. Figures marked as taken while designing come from ``signoff sim`` runs
 of single benches. The crossing figures come from the benches of ``make crossings`` run once outside CI on the drawn core, recorded in ``doc/records/crossings.md``.

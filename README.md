@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` 23 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 31 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,39 +71,43 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit 5392c5f in a clean clone (the CI run of commit 09bf773 gave the same figures, with -0.3107 for -0.3108 dB of model agreement at ss_cold), which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, two plan margins and the model's large-signal fit) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit d32013d in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the model's large-signal fit, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+
+The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so the OTA holds ifn at the level of ifp at every corner and code and only mismatch is left to trim. Without mismatch the search ends at code 16 at tt, ss_cold and ff_hot. The first cut took the reference from a replica in lm_bias, which left +38 mV of systematic offset at tt and +60 mV at ss_cold on the extracted core (codes 21 to 31, code 31 at ss_cold, CI run of commit 5392c5f).
 
 | Figure | Limit | Worst | At | Range over corners | Status |
 |---|---|---|---|---|---|
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.62 dB | tt | | met, extracted core |
-| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.12 dB | ss_cold | 17.12 to 17.89 dB | met, extracted core |
-| Conversion gain at 5 MHz IF (conv) | at least 6 dB | 16.99 dB | ss_cold | 16.99 to 17.68 dB | met, extracted core |
-| IF -3 dB bandwidth (ifbw) | at least 20 MHz | 23.2 MHz | ss_cold | 23.2 to 71.9 MHz | met, extracted core |
-| Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.88 dB | ss_cold | -12.16 to -10.88 dB | met, extracted core |
-| Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -11.09 dB | ss_cold | | met, extracted core |
-| Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.19 to 0.46 us | met, extracted core |
-| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | +4.91 mV | tt, seed 18 | -4.12 to +4.91 mV | met, extracted core |
-| IF offset before trim, 20 fixed seeds (offset) | printed | +57.5 mV | tt | +20.1 to +57.5 mV | printed |
-| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | -19.1 mV | tt, seed 16 | -19.1 to +15.7 mV | met, extracted core |
-| OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | -0.64 mV | ss_cold | -0.64 to -0.06 mV | met, extracted core |
-| Start of the OTA vref filter's bypass release after enable (bypass) | at least 1.1 us | 1.34 us | ff_hot | 1.34 to 2.66 us | met, schematic (lm_bias and lm_tia) |
-| Supply current, enabled (conv) | at most 8 mA at tt | 3.27 mA | tt | | met, extracted core |
-| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
-| TIA loop phase margin (tia_loop) | at least 45 deg | 77.3 deg | ff_hot | 77.3 to 95.6 deg | met, extracted mirror |
-| Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.26 to 0.29 us | met, schematic (lm_bias alone) |
-| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.31 dB | ss_cold | -0.31 to -0.02 dB | met, model and extracted core |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.79 dB | tt | | met, extracted core |
+| Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.39 dB | ss_cold | 17.39 to 17.84 dB | met, extracted core |
+| Code found by the search without mismatch (top) | printed | 16 | | 16 at every corner | printed |
+| Conversion gain at 5 MHz IF (conv) | at least 6 dB | 17.30 dB | ss_cold | 17.30 to 17.85 dB | met, extracted core |
+| IF -3 dB bandwidth (ifbw) | at least 20 MHz | 34.2 MHz | ss_cold | 34.2 to 96.7 MHz | met, extracted core |
+| Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.87 dB | ss_cold | -12.16 to -10.87 dB | met, extracted core |
+| Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -10.89 dB | ss_cold | -12.16 to -10.89 dB | met, extracted core |
+| Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.27 to 0.46 us | met, extracted core |
+| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -2.99 mV | tt, seed 2 | -2.99 to +2.22 mV | met, extracted core |
+| IF offset before trim, 20 fixed seeds (offset) | printed | -24.4 mV | tt, seed 15 | -24.4 to +20.2 mV, mean -0.25 mV, sigma 13.2 mV, codes found 12 to 20 | printed |
+| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | +8.03 mV | tt, seed 12 | -5.91 to +8.03 mV | met, extracted core |
+| OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | +0.26 mV | ss_cold | -0.001 to +0.26 mV | met, extracted core |
+| OTA vref filter bypass off after enable, no search (bypass) | at most 0.75 us | 0.66 us | ss_cold | 0.34 to 0.66 us | met, schematic (lm_bias and lm_tia) |
+| OTA vref filter bypass off after the search ends (bypass) | at most 300 ns | 220 ns | ss_cold | 106 to 220 ns | met, schematic (lm_bias and lm_tia) |
+| Supply current, enabled (conv) | at most 8 mA at tt | 3.50 mA | tt | | met, extracted core |
+| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.129 uA | ff_hot | | met, extracted core |
+| TIA loop phase margin (tia_loop) | at least 45 deg | 56.8 deg | ss_cold | 56.8 to 60.2 deg | met, extracted mirror |
+| Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.25 to 0.29 us | met, schematic (lm_bias alone) |
+| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.15 dB | tt | -0.15 to +0.01 dB | met, model and extracted core |
 | Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 962 failed | | | met, RTL and model |
 | Trim logic reset test (logic) | no unknown output | 0 | | | met, RTL |
 | lm_trim through the stock flow, routing violations (flow) | none | 0 | | | met, routed |
 | lm_trim setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 ns | hold 0.203 ns | fast | setup 9.12 and 9.62 ns, hold 0.745 and 0.203 ns | met, routed |
-| IIP3, two-tone at tt (iip3, stretch) | at least -10 dBm | -2.9 dBm | tt | | met, extracted core |
-| DSB noise figure, estimate from .noise (noise, stretch) | at most 15 dB | 18.2 dB | tt | | missed, extracted core |
+| IIP3, two-tone at tt (iip3, stretch) | at least -10 dBm | -3.2 dBm | tt | | met, extracted core |
+| DSB noise figure, estimate from .noise (noise, stretch) | at most 15 dB | 17.25 dB | tt | | missed, extracted core |
 
-The same two-tone run gives an IIP2 of -1.7 dBm from the difference tone at 10 MHz IF, which has no limit.
+The same two-tone run gives an IIP2 of -1.5 dBm from the difference tone at 10 MHz IF, which has no limit.
 
-Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 16.88 dB at ss_cold (conv), comparator kickback -0.24 to -0.98 mV (comp), trim DAC step error under 0.004 LSB (trimdac), trim loop residual -1.16 to -0.72 mV with +23 mV injected (trim_loop), and code written back equal to the code found in all 40 write-backs (offset). `signoff/margins.toml` holds the rows that read device currents, on the schematic because the extracted devices are renumbered: quad tail ratio 1.000 at every corner, and each tail within 0.90 to 1.16 of its value without mismatch over the 20 seeds (review case R5).
+Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 17.11 dB at ss_cold (conv), comparator kickback -0.13 to -0.67 mV (comp), trim DAC step error under 0.004 LSB (trimdac), trim loop residual -1.16 to -0.72 mV with +23 mV injected (trim_loop), and code written back equal to the code found in all 40 write-backs (offset). `signoff/margins.toml` holds the rows that read device currents, on the schematic because the extracted devices are renumbered: quad tail ratio 1.000 at every corner, and over the 20 seeds the ip side within 0.85 to 1.21 and the in side within 0.93 to 1.18 of its value without mismatch, with the sides within 0.83 to 1.10 of each other (review case R5). These seeds draw differently from those of the CI run of commit 5392c5f (0.90 to 1.16), because lm_bias lost two devices and lm_tia gained four, and the mismatch draws follow the order of the devices in the netlist. The core is the same.
 
-Two design margins are thin and listed in `signoff/pending`: the untrimmed offset has a systematic part near +38 mV on the extracted core, so the codes found lie from 21 to 31, top ends at code 31 at ss_cold, and the worst write-back reads -19.1 mV in a seed at code 30, and the RF input node carries 0.63 to 0.70 pF against the plan's 0.5 pF.
+The RF input node carries 0.63 to 0.69 pF against the plan's 0.5 pF, listed in `signoff/pending` after three recorded attempts (doc/failures.rst, Input node).
 
 The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. The trim-ends, crossing and trim-residual records and the conv runs of the power-sweep and LO-drive records ran on the code of commit 09bf773, and those two records take lm_model's parameters from the model bench of the CI run of commit 5392c5f (the circuit is the same in both):
 
@@ -116,24 +120,24 @@ The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots 
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit 5392c5f on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit d32013d on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| offset | search 1.08 us, then two write-backs of 0.88 us, all at 40 ps, KLU | 319 to 349 s for the three runs | 20 seeds at tt |
-| model | four block decks, conv at -40 and -15 dBm, lm_model in Icarus about 15 times | 264 to 279 s | 3 corners |
-| top | 1.5 us transient, trim, scan-out, mixing | 231 to 243 s | 3 corners |
-| wake | 1.4 us transient from enable | 133 to 142 s | 3 corners |
-| flow | lm_trim through the stock OpenROAD flow, one thread | 85 s | once |
-| ifbw | 0.8 us transient, five tones | 80 to 88 s | 3 corners |
-| conv | 0.8 us transient | 70 to 87 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
-| comp | comparator ramps | 70 to 72 s | 3 corners |
-| noise | 0.8 us transient and two .noise runs | 71 s | tt |
-| iip3 | 0.8 us transient, two tones | 68 s | tt |
-| trim_loop | search around a stand-in IF path | 8 to 10 s | 3 corners |
-| logic | testbench and reset test in Icarus | 5 s | once, again under the SAR fault |
-| startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 7 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
+| offset | search 1.3 us, then two write-backs of 1.13 us, at most 39 ps a step, KLU | 460 to 506 s for the three runs | 20 seeds at tt |
+| model | four block decks, conv at -40 and -15 dBm, lm_model in Icarus about 15 times | 296 to 358 s | 3 corners |
+| top | 1.5 us transient, trim, scan-out, mixing | 215 to 230 s | 3 corners |
+| wake | 1.4 us transient from enable | 130 to 139 s | 3 corners |
+| flow | lm_trim through the stock OpenROAD flow, one thread | 98 s | once |
+| ifbw | 0.8 us transient, five tones | 75 to 89 s | 3 corners |
+| conv | 0.8 us transient | 73 to 82 s | 3 corners, one more at 0 dBm LO, 3 more under the crossed-LO fault |
+| comp | comparator ramps | 75 to 82 s | 3 corners |
+| iip3 | 0.8 us transient, two tones | 79 s | tt |
+| noise | 0.8 us transient and two .noise runs | 72 s | tt |
+| trim_loop | search around a stand-in IF path | 10 to 11 s | 3 corners |
+| logic | testbench and reset test in Icarus | 6 s | once, again under the SAR fault |
+| startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 8 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 23.3 minutes of wall time and 165 CPU minutes on 8 cores, within the 30 minute aim (commit 09bf773 took 25.1 minutes and 174 CPU minutes). The offset bench's 20 seeds are 110 of those CPU minutes. Three changes brought the run down from 54.0 minutes (306 CPU minutes, commit 3218cb6, with other simulations sharing the machine): each bit's sinks in lm_trimdac became one instance with mult (64 fewer devices in every transient with lm_top), the offset benches lost the kit buffers that drove only the logic's input bridges or the tester, and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.
+The whole `.ci/run` on a clean clone with an empty HOME took 31.5 minutes of wall time and 221 CPU minutes on 8 cores, over the 30 minute aim, and the item is listed in `signoff/pending`. The offset bench's 20 seeds are 163 of those CPU minutes, against 110 in the CI run of commit 5392c5f (23.3 minutes, 165 CPU minutes), because both offset readings now wait until the bypass of the TIA's reference filter has closed: the search runs to 1.3 us instead of 1.08 us and each write-back to 1.13 us instead of 0.88 us.
 
 The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm, and the bypass of the OTA's vref filter starts to open 1.33 to 2.78 us after enable, after the trim sequence.
