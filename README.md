@@ -140,4 +140,4 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 
 The whole `.ci/run` on a clean clone with an empty HOME took 31.5 minutes of wall time and 221 CPU minutes on 8 cores, over the 30 minute aim, and the item is listed in `signoff/pending`. The offset bench's 20 seeds are 163 of those CPU minutes, against 110 in the CI run of commit 5392c5f (23.3 minutes, 165 CPU minutes), because both offset readings now wait until the bypass of the TIA's reference filter has closed: the search runs to 1.3 us instead of 1.08 us and each write-back to 1.13 us instead of 0.88 us.
 
-The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.18 dB of its value at +3 dBm, and the bypass of the OTA's vref filter starts to open 1.33 to 2.78 us after enable, after the trim sequence.
+The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`, circuit of commit d32013d): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.22 dB of its value at +3 dBm, the phase margin is at least 54.1 deg, and the bypass of the TIA's reference filter is off 0.34 to 0.66 us after enable and 97 to 252 ns after the end of a search, before the offset readings of the trim sequence.
