@@ -54,7 +54,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
      - vlo_cm from a feedback-free replica (mirror diode, 0.15 V drop, quad switch as a diode) that saturates near vdda. No mirror level shift.
-     - The first cut's crossing runs gave at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V, with the quad's Vds at the LO crossing as low as 0.026 V (sf_cold). That Vds proxy is replaced by the plan's criterion: the gain at 0 dBm of LO within 1 dB of its value at +3 dBm at every crossing corner (row gain_lo_drive in benches/crossings.toml, make crossings). With the drawn core extracted, over the ten crossing corners: the largest drop from +3 to 0 dBm is 0.18 dB (ff_hot_lowv), and at five corners 0 dBm gives more gain; conv at least 16.41 dB, s11 -10.88 dB worst, TIA phase margin at least 76.2 deg, start-up at most 0.30 us (doc/records/crossings.md).
+     - The first cut's crossing runs gave at least 16.0 dB at sf and fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V, with the quad's Vds at the LO crossing as low as 0.026 V (sf_cold). That Vds proxy is replaced by the plan's criterion: the gain at 0 dBm of LO within 1 dB of its value at +3 dBm at every crossing corner (row gain_lo_drive in benches/crossings.toml, make crossings). With the drawn core extracted, over the ten crossing corners (circuit of commit d32013d): the largest drop from +3 to 0 dBm is 0.22 dB (ff_hot_lowv), and at five corners 0 dBm gives more gain. conv reads at least 16.54 dB, s11 -10.87 dB worst, the TIA phase margin at least 54.1 deg and start-up at most 0.30 us (doc/records/crossings.md).
    * - R8
      - With vddd off, pd read 0 and the macro turned on: about 3.7 mA at ff_hot.
      - misses powerdown_current
