@@ -128,7 +128,7 @@ the balun as one primary coupled (k 0.9) to two secondary halves, with inductor 
 at the LO and 0.5 dB of loss, transforming 50 ohm to the 200 ohm differential
 termination in the macro. This drive gives 0.36 to 0.41 V peak on each quad gate over
 tt, ss_cold and ff_hot (conv, extracted core). The gain with 0 dBm of LO stays within
-0.18 dB of its value at +3 dBm at every crossing corner (doc/records/crossings.md). In
+0.22 dB of its value at +3 dBm at every crossing corner (doc/records/crossings.md). In
 the LO-drive record (doc/records/lo_drive.md) the transistor gain stays within 1 dB of
 its +3 dBm value down to -3 dBm of LO at tt, ss_cold and ff_hot.
 
@@ -197,21 +197,24 @@ off, the stored code is written back before enable:
   second to sixth rising clock edges.
 * The code register takes the shifted word on the first clock after scan_en falls, while
   scan_load is still high. This takes 175 ns at 40 MHz.
-* Lower pd. The gain is within 1 dB of final within 0.46 us (wake, extracted core, ss_cold).
+* Lower pd with the LO running. The gain is within 1 dB of final within 0.46 us (wake,
+  extracted core, ss_cold, CI run of commit d32013d), and the offset has settled once the
+  reference filter's bypass is off, 0.66 us after enable at ss_cold (bypass).
 
 Power-down
 ----------
 
 pd high, or vddd absent, turns off every analog branch: the bias core is cut at its
 resistor, PMOS gates go to vdda, and the quad gates and vlo_cm go to vssa. The supply
-current is then 0.077 uA at ff_hot (pdown). The LO should be stopped while the macro is powered down. The code register and the
+current is then 0.077 uA with pd high and 0.129 uA with vddd absent at ff_hot (pdown,
+CI run of commit d32013d). The LO should be stopped while the macro is powered down. The code register and the
 scan path stay on vddd.
 
 Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-5392c5f in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+d32013d in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -230,44 +233,44 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      - Limit
      - Source (bench)
    * - Conversion gain at 5 MHz IF
-     - 16.99
-     - 17.60
-     - 17.68
+     - 17.30
+     - 17.78
+     - 17.85
      - dB
      - at least 6
      - extracted (conv)
    * - Conversion gain after the production trim sequence
-     - 17.12
-     - 17.62
-     - 17.89
+     - 17.39
+     - 17.79
+     - 17.84
      - dB
      - at least 6
      - extracted (top)
    * - Conversion gain, model
-     - 16.68
-     - 17.41
-     - 17.66
+     - 17.28
+     - 17.63
+     - 17.86
      - dB
      -
      - model (model)
    * - Model minus transistors, gain
-     - -0.31
-     - -0.19
-     - -0.02
+     - -0.15
+     - -0.15
+     - +0.01
      - dB
      - within 1
      - model (model)
    * - IF -3 dB bandwidth
-     - 23.2
-     - 41.8
-     - 71.9
+     - 34.2
+     - 59.4
+     - 96.7
      - MHz
      - at least 20
      - extracted (ifbw)
    * - Input return loss, 2.35 to 2.55 GHz, worst point
      - -12.16
      - -12.16
-     - -10.88
+     - -10.87
      - dB
      - at most -9
      - extracted (s11)
@@ -279,101 +282,115 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (s11)
    * - Time from enable to gain within 1 dB of final
-     - 0.19
-     - 0.29
+     - 0.27
+     - 0.37
      - 0.46
      - us
      - at most 2
      - extracted (wake)
    * - IF output DC level
-     - 1.06
-     - 1.40
-     - 1.70
+     - 0.98
+     - 1.33
+     - 1.65
      - V
      -
      - extracted (conv)
-   * - IF offset after trim, 20 seeds
-     - -4.1
+   * - Trim code found without mismatch
+     - 16
+     - 16
+     - 16
      -
-     - +4.9
+     -
+     - extracted (top)
+   * - IF offset after trim, 20 seeds
+     - -2.99
+     -
+     - +2.22
      - mV
      - within 20
      - extracted (offset)
-   * - IF offset before trim, 20 seeds
-     - +20.1
+   * - IF offset before trim, 20 seeds (mean -0.25, sigma 13.2)
+     - -24.4
      -
-     - +57.5
+     - +20.2
      - mV
      -
      - extracted (offset)
-   * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
-     - -19.1
+   * - Trim code found, 20 seeds
+     - 12
      -
-     - +15.7
+     - 20
+     -
+     -
+     - extracted (offset)
+   * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
+     - -5.91
+     -
+     - +8.03
      - mV
      - within 20
      - extracted (offset)
    * - Input IP3, two tones at -30 dBm each (25 and 35 MHz IF)
      -
-     - -2.9
+     - -3.2
      -
      - dBm
      - at least -10 (stretch)
      - extracted (iip3)
    * - Input IP2, difference tone at 10 MHz IF
      -
-     - -1.7
+     - -1.5
      -
      - dBm
      -
      - extracted (iip3)
    * - Input 1 dB compression
-     - -18.6
      - -16.9
-     - -16.9
+     - -13.1
+     - -13.1
      - dBm
      -
      - extracted (conv points of the power-sweep record)
    * - DSB noise figure, estimate from .noise
      -
-     - 18.2
+     - 17.25
      -
      - dB
      - at most 15 (stretch, missed)
      - extracted (noise)
    * - Supply current, enabled (vdda)
-     - 2.19
-     - 3.27
-     - 4.60
+     - 2.36
+     - 3.50
+     - 4.91
      - mA
      - at most 8 at tt
      - extracted (conv)
    * - Supply current, powered down, ff_hot (worse of pd high and vddd absent)
      -
      -
-     - 0.077
+     - 0.129
      - uA
      - at most 5
      - extracted (pdown)
    * - TIA loop phase margin
-     - 77.3
-     -
-     - 95.6
+     - 56.8
+     - 59.2
+     - 60.2
      - deg
      - at least 45
      - extracted mirror (tia_loop)
    * - Bias start-up, enable and supply ramp
-     - 0.26
-     -
+     - 0.25
+     - 0.27
      - 0.29
      - us
      - at most 1
      - schematic (startup)
 
-The IF output sits near the TIA's vref, which follows vdda less a PMOS source-gate
-voltage, so its DC level moves by 0.6 V over the corners. The output has about 0.12 V
-of headroom to vdda at tt and 0.07 V at ff_hot (model bench), which is where the output
-compresses first. IIP2 was not a design target, and the source of the difference tone
+The IF output sits near the TIA's vref, which is the mirror diode's level and follows
+vdda less a PMOS source-gate voltage, so its DC level moves by 0.7 V over the corners.
+The output has about 0.13 V of headroom to vdda at tt and 0.08 V at ff_hot (model
+bench), which is where the output compresses first. IIP2 was not a design target, and the source of the difference tone
 at the IF has not been analysed.
 
 Curves
@@ -387,11 +404,13 @@ the run named in its title.
 .. image:: plots/s11.png
 .. image:: plots/offset_trim.png
 
-Gain against RF power comes from doc/records/power_sweep.md (``make records``), where
-lm_model is compared with conv on the extracted core at -40 to -10 dBm. The model bench
-fits the quad side current to the transistors' compression at -15 dBm, and the model then
-agrees within 1 dB at every power of the sweep (0.98 dB at -20 dBm, ss_cold) and within
-0.64 dB at -10 dBm. Its P1dB lies within 0.8 dB of the transistors'.
+Gain against RF power comes from doc/records/power_sweep.md (``make records`` on the
+circuit of commit d32013d), where lm_model is compared with conv on the extracted core at
+-40 to -10 dBm. The model bench fits the quad side current to the transistors'
+compression at -15 dBm, and the model then agrees within 0.47 dB at every power of the
+sweep. Its P1dB lies within 0.9 dB of the transistors' (-13.1, -15.2 and -16.9 dBm at tt,
+ss_cold and ff_hot). At tt and ff_hot the fit keeps the side current of the front run,
+because lm_model already compresses a little more than conv at -15 dBm there.
 
 Drawn core
 ----------

@@ -49,7 +49,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - +3 dBm into a 100 ohm balanced termination gave 0.32 V per gate, and 0 dBm gave 0.21 V.
      - margin (datasheet drive)
      - 200 ohm differential termination, which the balun transforms to.
-     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core (CI run of commit d32013d): 17.11 dB at ss_cold with 0 dBm of LO, against 17.30 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The final model, whose transimpedance falls with LO amplitude as an if_lo run showed (771 ohm at +3 dBm against 905 ohm at -6 dBm at tt), tracks the transistors within 0.2 dB at tt and ff_hot and within 1.1 dB at ss_cold.
+     - conv prints the gate amplitude. Row gain_lo_0dbm on the extracted core (CI run of commit d32013d): 17.11 dB at ss_cold with 0 dBm of LO, against 17.30 dB at +3 dBm. `make records` (doc/records/lo_drive.md): the transistor gain stays within 1 dB of its +3 dBm value down to -3 dBm at tt, ss_cold and ff_hot. The model, whose transimpedance falls with LO amplitude as its if_lo runs show, tracks the transistors within 0.15 dB at tt, 0.35 dB at ff_hot and 0.93 dB at ss_cold down to -12 dBm of LO (circuit of commit d32013d). With the first cut's reference it missed by 1.05 dB at ss_cold and -12 dBm.
    * - R7
      - With vlo_cm at vdda the quad's window moved 0.16 V between the sf and fs skews and went negative at one of them.
      - blocks the headroom plan
@@ -69,7 +69,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - Each quad side empties when the RF current amplitude reaches its DC current, about 10 dB before the TIA compresses, so a model fitted to the TIA alone is 10 dB optimistic.
      - margin (model and datasheet)
      - Bleed 61 %. The model's quad side current is fitted to the whole path's compression at -15 dBm (conv) at each corner, with the output swing to vdda. A first fit to a power sweep of the RF stage and static quad left the model 1 to 2 dB optimistic in P1dB, because that path stays nearly linear to -10 dBm.
-     - `make records` (doc/records/power_sweep.md), conv on the extracted core against lm_model from -40 to -10 dBm at tt, ss_cold and ff_hot: input P1dB -16.9, -18.3 and -18.6 dBm on the transistors, -16.1, -19.1 and -18.0 dBm on the model (fitted side current 0.34, 0.20 and 0.31 mA). The model is within 1 dB at every power of the sweep and within 0.64 dB at -10 dBm. iip3 at tt reads -2.9 dBm.
+     - `make records` (doc/records/power_sweep.md, circuit of commit d32013d), conv on the extracted core against lm_model from -40 to -10 dBm at tt, ss_cold and ff_hot: input P1dB -13.1, -15.2 and -16.9 dBm on the transistors, -14.0, -15.1 and -17.4 dBm on the model. The model is within 0.47 dB at every power of the sweep. With the first cut's reference the transistors' P1dB was -16.9, -18.3 and -18.6 dBm. iip3 at tt reads -3.2 dBm (CI run of commit d32013d).
    * - S1
      - No bench checks conversion gain on the extracted core, and wiring and well capacitance at the quad tails could take gain below 6 dB while S11 hardly moves.
      - could ship below the main limit

@@ -133,7 +133,10 @@ def power_sweep(logs, values, work, label="`make records`"):
         "",
         "The transistor P1dB is interpolated between the conv points above. The model bench fits the",
         "quad side current so that lm_model loses as much gain from -40 to -15 dBm as conv does at",
-        "the same corner, so the -15 dBm row agrees by construction and the other rows are a check.",
+        "the same corner, so the -15 dBm row agrees by construction and the other rows are a check,",
+        "unless the fit keeps the side current fitted to the front run, below which alone it searches.",
+        "There lm_model already loses more gain at -15 dBm than conv does, and that row shows the",
+        "difference.",
         "",
     ]
     return "\n".join(lines)
