@@ -89,7 +89,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim
      - One command bench (launchmix.trim_bench): the search, then one short run of the same seed for each write-back, all at 40 ps steps. All four ends and a write-back at 27 C and 1.8 V are the make target trim-ends.
-     - `make trim-ends` on the extracted core (doc/records/trim_ends.md): every write-back returned the code found, worst offset -19.1 mV over the four ends, and the repeat at 27 C and 1.8 V reads -0.04 to -0.12 mV on all 20 seeds. With the first filter timer the repeat missed 0.5 mV on 3 seeds (worst -0.99 mV). CI runs the two far ends for each of the 20 seeds.
+     - `make trim-ends` on the extracted core (doc/records/trim_ends.md, circuit of commit d32013d): every write-back returned the code found, worst offset +8.03 mV over the four ends, but the repeat at 27 C and 1.8 V reads -0.25 to -0.90 mV and misses 0.5 mV on 14 of 20 seeds (listed as writeback_repeat). With the 0.96 Mohm timer it read -0.04 to -0.12 mV, and with the first filter timer it missed 0.5 mV on 3 seeds (worst -0.99 mV). CI runs the two far ends for each of the 20 seeds.
    * - T3
      - The 20 pF MIM's metal3 bottom plate (about 140 fF) is carried neither by the kit's model nor by the schematic, and takes s11 at ss_cold to about -9.7 dB.
      - the locked core_s11 row had 0.7 dB left

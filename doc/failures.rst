@@ -322,6 +322,12 @@ Trim over temperature
   (no build/merged/lm_loin.spice). It now lists the three drawn cells one by one, as
   signoff/launchmix.toml does.
 
+* **Repeat at 27 C off after the reference change.** With the reference from ifp and the
+  short bypass timer, `make trim-ends` (circuit of commit d32013d) found the write-back at
+  27 C and 1.8 V 0.25 to 0.90 mV under the search's offset on every seed, 14 of 20 outside
+  0.5 mV, while every code was kept. Both readings come after the bypass has closed. The
+  cause has not been traced yet, and the row is listed.
+
 CI time
 -------
 
@@ -340,3 +346,8 @@ CI time
   with mult (64 fewer devices in every transient with lm_top), the offset benches lost
   the kit buffers that drove only the logic's input bridges or the tester (42 devices),
   and the write-backs read 0.53 to 0.63 us after enable and end at 0.88 us.
+* **CI over its aim again after the reference change.** Both offset readings now wait
+  until the TIA's reference filter bypass has closed, so the search runs to 1.3 us and
+  each write-back to 1.13 us. The offset bench's 20 seeds took 163 CPU minutes against
+  110, and the clean-clone run of commit d32013d took 31.5 minutes and 221 CPU minutes.
+  No measure has been tried yet, and the item is listed.

@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit d32013d in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the model's large-signal fit, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit d32013d in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so the OTA holds ifn at the level of ifp at every corner and code and only mismatch is left to trim. Without mismatch the search ends at code 16 at tt, ss_cold and ff_hot. The first cut took the reference from a replica in lm_bias, which left +38 mV of systematic offset at tt and +60 mV at ss_cold on the extracted core (codes 21 to 31, code 31 at ss_cold, CI run of commit 5392c5f).
 
@@ -109,14 +109,14 @@ Project rows, all met: scan read-out errors 0 (top), gain with the LO at 0 dBm 1
 
 The RF input node carries 0.63 to 0.69 pF against the plan's 0.5 pF, listed in `signoff/pending` after three recorded attempts (doc/failures.rst, Input node).
 
-The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`). Records too long for CI are make targets whose results are committed in doc/records, misses included. The trim-ends, crossing and trim-residual records and the conv runs of the power-sweep and LO-drive records ran on the code of commit 09bf773, and those two records take lm_model's parameters from the model bench of the CI run of commit 5392c5f (the circuit is the same in both):
+The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots (`make datasheet-plots`, from the CI run of commit d32013d and the power-sweep record). Records too long for CI are make targets whose results are committed in doc/records, misses included. The crossing, trim-ends and model records ran on the circuit of commit d32013d, which HEAD keeps; the trim-residual record runs lm_trim around lm_model's built-in values, which have not changed since commit 09bf773, where it ran:
 
 | Target | Record | Result |
 |---|---|---|
-| `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core; the filter bypass starts to open 1.33 to 2.78 us after enable |
-| `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst -19.1 mV, every code kept; the 27 C repeat reads -0.04 to -0.12 mV |
+| `make crossings` | crossings.md | every figure met at the ten crossing corners on the drawn core; the reference filter's bypass off 0.34 to 0.66 us after enable and 97 to 252 ns after a search |
+| `make trim-ends` | trim_ends.md | 20 seeds written back at all four ends: worst +8.03 mV, every code kept; the 27 C repeat reads -0.25 to -0.90 mV and misses 0.5 mV on 14 seeds (listed) |
 | `make trim-residual` | trim_residual.md | lm_trim around lm_model, offset swept over two steps: 47 of 47 points within half a step |
-| `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -16.9 dBm at tt on the transistors, the model within 0.8 dB at every corner; gain within 1 dB of +3 dBm down to -3 dBm of LO, the model within 0.2 dB of it at tt and ff_hot and 1.05 dB at ss_cold and -12 dBm |
+| `make records` | power_sweep.md, lo_drive.md | lm_model against conv: P1dB -13.1 dBm at tt on the transistors, the model's within 0.9 dB at every corner and its gain within 0.47 dB at every power; transistor gain within 1 dB of +3 dBm down to -3 dBm of LO, the model within 0.15 dB of it at tt, 0.35 dB at ff_hot and 0.93 dB at ss_cold down to -12 dBm |
 
 ### CPU time
 
