@@ -115,7 +115,7 @@ core extracted) while the reference was moved to ifp.
   the reference input. With that input on ifp, the injection's return current through the
   filter and bypass parasitics reached ifn through the mirror and read as loop gain up to
   1.3 GHz (phase margin 407 deg). The bench holds ifp at AC ground with 1 nF, since its
-  sinks keep ifp outside the TIA's loop, and reads 76.8 to 94.8 deg.
+  sinks keep ifp outside the TIA's loop, and read 76.8 to 94.8 deg with the first cut's OTA.
 * **Time points on the edge grid.** After the reference change, write-backs of two seeds
   stopped with 'timestep too small' at 225 ns and 250 ns, on edges of scan_load and pd.
   With steps held at 40 ps and no other event, the time points marched on a 40 ps grid and
