@@ -325,8 +325,12 @@ Trim over temperature
 * **Repeat at 27 C off after the reference change.** With the reference from ifp and the
   short bypass timer, `make trim-ends` (circuit of commit d32013d) found the write-back at
   27 C and 1.8 V 0.25 to 0.90 mV under the search's offset on every seed, 14 of 20 outside
-  0.5 mV, while every code was kept. Both readings come after the bypass has closed. The
-  cause has not been traced yet, and the row is listed.
+  0.5 mV, while every code was kept. Both readings come after the bypass has closed, but
+  the saved waveforms of seed 20 show both still drifting, in opposite directions, by 0.4
+  to 0.5 mV/us: in the write-back if_out minus vref rises from -1.50 to -1.29 mV between
+  0.45 and 0.83 us after enable, and in the search it falls from -0.29 to -0.42 mV over
+  0.4 us after done. A node that settles over microseconds after enable is left. Which
+  node it is has not been found, and the row is listed.
 
 CI time
 -------

@@ -16,8 +16,10 @@ schematic" because five of the eight leaves are schematics.
 - The repeat at 27 C and 1.8 V misses 0.5 mV on 14 of 20 seeds: the write-back reads
   0.25 to 0.90 mV under the search on every seed. The search reads its offset 0.35 us
   after done and the write-back 0.78 us after enable, both after the reference filter's
-  bypass has closed, and the cause of the difference has not been traced yet. It is
-  listed in signoff/pending.
+  bypass has closed, but in the saved waveforms of seed 20 both readings still drift by
+  0.4 to 0.5 mV/us in opposite directions, so a node settling over microseconds after
+  enable is left. Which node it is has not been found yet. It is listed in
+  signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
