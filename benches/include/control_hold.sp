@@ -17,8 +17,9 @@ xpd pd_level vssa vssa vddd vddd pd sky130_fd_sc_hd__buf_2
 * LO START
 * A bench that starts enabled takes its operating point with the LO stopped, and ifp
 * drops by about 17 mV once the LO runs. half_level from lo_start holds the OTA's
-* reference filter bypass on for the first 150 ns, as the timer does after enable in
+* reference filter bypass on for the first lo_hold (150 ns), as the timer does after enable in
 * the field, so the filtered reference starts at the mixing level of ifp instead of
 * settling through the measurement. Its DC value keeps the bypass off in operating
 * point, AC and noise analyses.
-vlo_start lo_start 0 dc 0 pwl(0 {vddd} 150n {vddd} 150.1n 0)
+.param lo_hold=150n
+vlo_start lo_start 0 dc 0 pwl(0 {vddd} {lo_hold} {vddd} {lo_hold+0.1n} 0)

@@ -5,12 +5,12 @@ model if_lo: IF transimpedance and offset with the LO running, RF off
 
 vrf rf_src 0 dc 0
 rrf rf_src rf_in 50
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 if_hold vddd 0 control_hold
+xctl code4 code3 code2 code1 code0 half comp_clk pd 0 lo_start vddd 0 control_hold
 
 * LO START
-* As lo_start of control_hold, but held for 50 ns only, so the reference filter's bypass
-* is off by 0.27 us at every corner and the last 200 ns read the TIA as it mixes.
-vif_hold if_hold 0 dc 0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
+* Held for 50 ns only, so the reference filter's bypass is off by 0.27 us at every
+* corner and the last 200 ns read the TIA as it mixes.
+.param lo_hold=50n
 
 * IF TEST CURRENTS
 * Differential quad current at 5 MHz, near what -40 dBm of RF makes, and at 40 MHz for
