@@ -127,8 +127,9 @@ We state the LO at +3 dBm from a 50 ohm source into a Marchand balun. The benche
 the balun as one primary coupled (k 0.9) to two secondary halves, with inductor Q of 15
 at the LO and 0.5 dB of loss, transforming 50 ohm to the 200 ohm differential
 termination in the macro. This drive gives 0.36 to 0.41 V peak on each quad gate over
-tt, ss_cold and ff_hot (conv, extracted core). The gain with 0 dBm of LO stays within
-0.22 dB of its value at +3 dBm at every crossing corner (doc/records/crossings.md). In
+tt, ss_cold and ff_hot (conv, extracted core, CI run of commit d32013d). The gain with
+0 dBm of LO stays within 0.22 dB of its value at +3 dBm at every crossing corner
+(doc/records/crossings.md, circuit of commit d32013d). In
 the LO-drive record (doc/records/lo_drive.md) the transistor gain stays within 1 dB of
 its +3 dBm value down to -3 dBm of LO at tt, ss_cold and ff_hot.
 
@@ -390,7 +391,7 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
 The IF output sits near the TIA's vref, which is the mirror diode's level and follows
 vdda less a PMOS source-gate voltage, so its DC level moves by 0.7 V over the corners.
 The output has about 0.13 V of headroom to vdda at tt and 0.08 V at ff_hot (model
-bench), which is where the output compresses first. IIP2 was not a design target, and the source of the difference tone
+bench, CI run of commit d32013d), which is where the output compresses first. IIP2 was not a design target, and the source of the difference tone
 at the IF has not been analysed.
 
 Curves
@@ -425,4 +426,4 @@ rules and LVS matched (``signoff run signoff/core.toml``). The quad's four switc
 an A B B A row of isolated p-wells in one deep n-well. The trim controller is placed and
 routed by the stock OpenROAD flow on sky130hd (65.6 x 65.6 um, 173 cells, no routing
 violations, setup slack 9.1 ns and hold slack 0.20 ns at the fast corner with a 5 %
-derate).
+derate, flow bench of the CI run of commit d32013d).
