@@ -3,10 +3,12 @@ offset: IF offset before and after the trim search, logic in the loop
 
 .control
 save v(if_out) v(xtop.vref) v(scan_out) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)
-* Steps of about 40 ps (ten to an LO period) are enough for a DC offset and halve the run.
-* The largest step is 39 ps, which keeps the time points off the 5 ns grid of the control
+* At most 29 ps a step (14 to an LO period), with trtol kept at 7 by the bench's
+* .spiceinit: a write-back reads within 0.03 mV of a 10 ps fixed-step run. The largest
+* step is not a divisor of 5 ns, which keeps the time points off the grid of the control
 * edges: a time point within rounding of an edge stopped runs with 'timestep too small'.
-tran 40p 1.3u 0 39p
+* The output grid of 25 ps holds every offset window in whole steps.
+tran 25p 1.3u 0 29p
 
 meas tran vdd_logic avg v(vddd) from=1.2u to=1.3u
 meas tran b4 find v(code4) at=1.29u

@@ -10,8 +10,8 @@ offset_writeback: a stored trim code written back at wake-up, offset after enabl
 
 .control
 save v(if_out) v(xtop.vref) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0)
-* at most 39 ps a step, as in the search and for the same reason
-tran 40p 1.13u 0 39p
+* at most 29 ps a step on a 25 ps output grid, as in the search and for the same reasons
+tran 25p 1.13u 0 29p
 
 meas tran vdd_logic avg v(vddd) from=1.03u to=1.13u
 meas tran b4 find v(code4) at=1.12u

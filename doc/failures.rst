@@ -354,4 +354,24 @@ CI time
   until the TIA's reference filter bypass has closed, so the search runs to 1.3 us and
   each write-back to 1.13 us. The offset bench's 20 seeds took 163 CPU minutes against
   110, and the clean-clone run of commit d32013d took 31.5 minutes and 221 CPU minutes.
-  No measure has been tried yet, and the item is listed.
+* **Why trtol did nothing.** The earlier trial of trtol found no change because ngspice
+  lowers trtol to 1 for the whole circuit whenever XSPICE devices are present, as its log
+  says ("Reducing trtol to 1 for xspice 'A' devices"), and an option line can't raise it.
+  The offset decks' logic and bridges are such devices, so every analog node was held to
+  the tolerance meant for event timing, and 22 % of the time points were rejected. The
+  ngspice variable xtrtol sets that value. On seed 20's write-back at 85 C and 1.98 V the
+  offset against a 10 ps fixed-step run (1.159 mV) was:
+
+  ============================  ========  ===========
+  Setting                       Offset    CPU
+  ============================  ========  ===========
+  trtol 1, at most 39 ps        1.098 mV  127 s
+  xtrtol 7, at most 39 ps       1.008 mV  73 s
+  xtrtol 7, at most 29 ps       1.136 mV  69 s
+  xtrtol 7, at most 19 ps       1.143 mV  103 s
+  ============================  ========  ===========
+
+  The offset benches now run with xtrtol 7 and at most 29 ps a step on a 25 ps output
+  grid. The 20 seeds at tt (signoff sim, offset bench) took 68 CPU minutes against 163,
+  with the trimmed offset at -3.02 to +2.28 mV, trim_temperature at -5.88 to +7.98 mV and
+  the same code on every seed as before.

@@ -19,11 +19,18 @@ from . import measure
 
 ROOT = Path.cwd()
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit
+# whenever XSPICE devices are present, as the offset decks' logic and bridges are.
+# xtrtol keeps the analog default of 7: with steps of at most 29 ps, a write-back then
+# reads within 0.03 mV of a 10 ps fixed-step run, closer than trtol 1 at 39 ps (0.06 mV),
+# in about half the CPU time (doc/failures.rst, CI time). Decks without XSPICE devices
+# are not affected.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+set xtrtol=7
 """
 UNTRIMMED_WINDOW = (380e-9, 200e-9)  # start and length of each offset window
 TRIMMED_WINDOW = (1.2e-6, 100e-9)  # once the reference filter has closed after done
