@@ -215,7 +215,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-d32013d in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+a1549e6 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -304,14 +304,14 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (top)
    * - IF offset after trim, 20 seeds
-     - -2.99
+     - -3.02
      -
-     - +2.22
+     - +2.28
      - mV
      - within 20
      - extracted (offset)
-   * - IF offset before trim, 20 seeds (mean -0.25, sigma 13.2)
-     - -24.4
+   * - IF offset before trim, 20 seeds (mean -0.26, sigma 13.2)
+     - -24.5
      -
      - +20.2
      - mV
@@ -325,9 +325,9 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (offset)
    * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
-     - -5.91
+     - -5.88
      -
-     - +8.03
+     - +7.98
      - mV
      - within 20
      - extracted (offset)

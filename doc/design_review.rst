@@ -39,7 +39,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - A successive-approximation search ends between zero and one step from the target: 18.2 mV of residual budget against 20 mV.
      - margin
      - A half unit steered from ifp to ifn during the search and back at done, so the search rounds.
-     - offset over 20 seeds at tt on the extracted core (CI run of commit d32013d): -2.99 to +2.22 mV after trim (untrimmed -24.4 to +20.2 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. `make trim-residual` sweeps the model's untrimmed offset over two steps in 0.2 mV increments with lm_trim in the loop: 47 of 47 points within half a step (2.29 mV), largest +2.22 mV (doc/records/trim_residual.md).
+     - offset over 20 seeds at tt on the extracted core (CI run of commit a1549e6): -3.02 to +2.28 mV after trim (untrimmed -24.5 to +20.2 mV). trim_loop with +23 mV injected: -1.16 to -0.72 mV over the corners. `make trim-residual` sweeps the model's untrimmed offset over two steps in 0.2 mV increments with lm_trim in the loop: 47 of 47 points within half a step (2.29 mV), largest +2.22 mV (doc/records/trim_residual.md).
    * - R5
      - The bleed copied a reference current while the branch current is set by a voltage, so one quad side fell to 0.13 mA at ss_cold.
      - margin in CI, yield in silicon
@@ -79,7 +79,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - The trim code is found once at 27 C and reapplied from -40 to 85 C, while the offset bench trimmed and measured at one temperature.
      - could miss offset over temperature
      - ib_dac is flat within 0.15 % from -40 to 85 C at tt. The offset bench writes the code found back through the scan port, under pd with the LO stopped, in runs of its own at -40 C and 1.62 V and at 85 C and 1.98 V.
-     - Row trim_temperature over the 20 seeds at tt on the extracted core (CI run of commit d32013d): offset after write-back -5.91 to +8.03 mV, worst in seed 12, code written equal to code found in every pass. With the first cut's reference the untrimmed offset was +20 to +58 mV, two seeds trimmed to code 31, and the write-backs read -18.9 to +16.8 mV.
+     - Row trim_temperature over the 20 seeds at tt on the extracted core (CI run of commit a1549e6): offset after write-back -5.88 to +7.98 mV, worst in seed 12, code written equal to code found in every pass. With the first cut's reference the untrimmed offset was +20 to +58 mV, two seeds trimmed to code 31, and the write-backs read -18.9 to +16.8 mV.
    * - T1
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die
@@ -109,7 +109,7 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - Production trim at 27 C and 1.8 V on slow-NMOS material: with the TIA's reference from a replica on vdda, ifn sat 22 to 26 mV above ifp with the LO running, the quad's drain sensitivity made it +38 mV (tt) and +60 mV (ss_cold) of systematic offset, and the code saturated at 31 on 3 of 10 ss seeds.
      - misses offset on slow wafers
      - The OTA's reference and the comparator's come from ifp through the existing 0.5 MHz filter, and the vref replica is gone, so V(ifn) equals V(ifp) at DC at every corner and code. The OTA's NMOS mirror keeps the density of its PMOS loads, because at L 1.5 it put -12 mV of systematic offset back (doc/failures.rst, Noise).
-     - CI run of commit d32013d, extracted core: top without mismatch finds code 16 at tt, ss_cold and ff_hot (codes 26 at tt and 31 at ss_cold before). offset over 20 seeds at tt: untrimmed -24.4 to +20.2 mV (mean -0.25 mV), codes found 12 to 20, trimmed -2.99 to +2.22 mV, written back at -40 C, 1.62 V and 85 C, 1.98 V -5.91 to +8.03 mV (-19.1 mV worst before). Not run yet: the trim over the four process skews (make trim-process), the code band row, the DAC step measured in the circuit, and the quad's LO-to-IF coupling balance in the layout (U7).
+     - CI run of commit d32013d, extracted core: top without mismatch finds code 16 at tt, ss_cold and ff_hot (codes 26 at tt and 31 at ss_cold before). offset over 20 seeds at tt (CI run of commit a1549e6): untrimmed -24.5 to +20.2 mV (mean -0.26 mV), codes found 12 to 20, trimmed -3.02 to +2.28 mV, written back at -40 C, 1.62 V and 85 C, 1.98 V -5.88 to +7.98 mV (-19.1 mV worst before). Not run yet: the trim over the four process skews (make trim-process), the code band row, the DAC step measured in the circuit, and the quad's LO-to-IF coupling balance in the layout (U7).
    * - V1
      - With ifp as the reference, the filter's bypass changes the gain: while it conducts ifn follows ifp at the IF, so a release 1.3 to 2.8 us after enable leaves the gain off its final value past 2 us, and wake and top read it before the release.
      - misses wake_up, hidden by the benches

@@ -374,4 +374,5 @@ CI time
   The offset benches now run with xtrtol 7 and at most 29 ps a step on a 25 ps output
   grid. The 20 seeds at tt (signoff sim, offset bench) took 68 CPU minutes against 163,
   with the trimmed offset at -3.02 to +2.28 mV, trim_temperature at -5.88 to +7.98 mV and
-  the same code on every seed as before.
+  the same code on every seed as before. The clean-clone run of commit a1549e6 took 18.9 minutes and
+  126 CPU minutes.

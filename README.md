@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` 31 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 19 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit d32013d in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit a1549e6 in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so the OTA holds ifn at the level of ifp at every corner and code and only mismatch is left to trim. Without mismatch the search ends at code 16 at tt, ss_cold and ff_hot. The first cut took the reference from a replica in lm_bias, which left +38 mV of systematic offset at tt and +60 mV at ss_cold on the extracted core (codes 21 to 31, code 31 at ss_cold, CI run of commit 5392c5f).
 
@@ -85,9 +85,9 @@ The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so 
 | Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.87 dB | ss_cold | -12.16 to -10.87 dB | met, extracted core |
 | Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -10.89 dB | ss_cold | -12.16 to -10.89 dB | met, extracted core |
 | Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.27 to 0.46 us | met, extracted core |
-| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -2.99 mV | tt, seed 2 | -2.99 to +2.22 mV | met, extracted core |
-| IF offset before trim, 20 fixed seeds (offset) | printed | -24.4 mV | tt, seed 15 | -24.4 to +20.2 mV, mean -0.25 mV, sigma 13.2 mV, codes found 12 to 20 | printed |
-| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | +8.03 mV | tt, seed 12 | -5.91 to +8.03 mV | met, extracted core |
+| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -3.02 mV | tt, seed 2 | -3.02 to +2.28 mV | met, extracted core |
+| IF offset before trim, 20 fixed seeds (offset) | printed | -24.5 mV | tt, seed 15 | -24.5 to +20.2 mV, mean -0.26 mV, sigma 13.2 mV, codes found 12 to 20 | printed |
+| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | +7.98 mV | tt, seed 12 | -5.88 to +7.98 mV | met, extracted core |
 | OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | +0.26 mV | ss_cold | -0.001 to +0.26 mV | met, extracted core |
 | OTA vref filter bypass off after enable, no search (bypass) | at most 0.75 us | 0.66 us | ss_cold | 0.34 to 0.66 us | met, schematic (lm_bias and lm_tia) |
 | OTA vref filter bypass off after the search ends (bypass) | at most 300 ns | 220 ns | ss_cold | 106 to 220 ns | met, schematic (lm_bias and lm_tia) |
@@ -120,11 +120,11 @@ The datasheet for integrators is doc/datasheet.rst, with its plots in doc/plots 
 
 ### CPU time
 
-Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit d32013d on 8 cores, where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
+Each ngspice run is single-threaded. Times are the wall time of one run, from the logs of the CI run of commit d32013d on 8 cores (the offset bench's from the CI run of commit a1549e6), where the three configurations ran side by side, the sign-off command ran up to eight runs at once, and nothing else ran on the machine.
 
 | Bench | Simulated | Time per run | Runs in CI |
 |---|---|---|---|
-| offset | search 1.3 us, then two write-backs of 1.13 us, at most 39 ps a step, KLU | 460 to 506 s for the three runs | 20 seeds at tt |
+| offset | search 1.3 us, then two write-backs of 1.13 us, at most 29 ps a step with trtol 7, KLU | 204 to 229 s for the three runs | 20 seeds at tt |
 | model | four block decks, conv at -40 and -15 dBm, lm_model in Icarus about 15 times | 296 to 358 s | 3 corners |
 | top | 1.5 us transient, trim, scan-out, mixing | 215 to 230 s | 3 corners |
 | wake | 1.4 us transient from enable | 130 to 139 s | 3 corners |
@@ -138,6 +138,6 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 | logic | testbench and reset test in Icarus | 6 s | once, again under the SAR fault |
 | startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 8 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 31.5 minutes of wall time and 221 CPU minutes on 8 cores, over the 30 minute aim, and the item is listed in `signoff/pending`. The offset bench's 20 seeds are 163 of those CPU minutes, against 110 in the CI run of commit 5392c5f (23.3 minutes, 165 CPU minutes), because both offset readings now wait until the bypass of the TIA's reference filter has closed: the search runs to 1.3 us instead of 1.08 us and each write-back to 1.13 us instead of 0.88 us.
+The whole `.ci/run` of commit a1549e6 on a clean clone with an empty HOME took 18.9 minutes of wall time and 126 CPU minutes on 8 cores (31.5 minutes and 221 CPU minutes for commit d32013d). The offset bench's 20 seeds took about 72 of those CPU minutes against 163, because ngspice had lowered trtol to 1 for the whole circuit for the sake of the logic's XSPICE devices, and the offset decks now keep it at 7 (doc/failures.rst, CI time).
 
 The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`, circuit of commit d32013d): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.22 dB of its value at +3 dBm, the phase margin is at least 54.1 deg, and the bypass of the TIA's reference filter is off 0.34 to 0.66 us after enable and 97 to 252 ns after the end of a search, before the offset readings of the trim sequence.
