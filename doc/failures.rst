@@ -329,8 +329,28 @@ Trim over temperature
   the saved waveforms of seed 20 show both still drifting, in opposite directions, by 0.4
   to 0.5 mV/us: in the write-back if_out minus vref rises from -1.50 to -1.29 mV between
   0.45 and 0.83 us after enable, and in the search it falls from -0.29 to -0.42 mV over
-  0.4 us after done. A node that settles over microseconds after enable is left. Which
-  node it is has not been found, and the row is listed.
+  0.4 us after done. A node that settles over microseconds after enable is left.
+* **The slow node is the filter itself.** Seed 20 at 27 C was rerun with every node saved
+  to 2.6 us (write-back) and 2.8 us (search), with xtrtol 7. Every node of the TIA, the
+  quad and the bias had settled within 0.1 mV by the readings except vref, which settles
+  on ifp with a time constant of about 0.72 us, not the 0.3 us of RFL on CFL1 and CFL2.
+  lm_comp's 5 pF tap capacitor hangs on vref through only 2.3 kohm, so it joins the
+  filter's 3.6 pF. if_out minus vref moves 1.7 mV for each mV of vref minus ifp.
+
+  ===========================  =================  =================
+  vref minus ifp               After the search   In the write-back
+  ===========================  =================  =================
+  as the bypass has opened     +0.33 mV           -0.31 mV
+  at the offset reading        +0.32 mV           -0.20 mV
+  1.5 us later                 +0.08 mV           -0.02 mV
+  ===========================  =================  =================
+
+  After a search the opening switch kicks vref up by about 0.35 mV. In a write-back the
+  switch opens 0.35 to 0.45 us after enable, while ifp is still rising by about 1.7 mV
+  over its last 0.1 us, so vref is left under ifp, and the kick only partly offsets it.
+  Both readings head for the same level (if_out minus vref near -0.95 mV), so the code
+  written back is right and only the filter's settling differs. No design change has
+  been tried yet, and the row is listed.
 
 CI time
 -------
