@@ -331,9 +331,11 @@ Trim over temperature
   0.45 and 0.83 us after enable, and in the search it falls from -0.29 to -0.42 mV over
   0.4 us after done. A node that settles over microseconds after enable is left.
 * **The slow node is the filter itself.** Seed 20 at 27 C was rerun with every node saved
-  to 2.6 us (write-back) and 2.8 us (search), with xtrtol 7. Every node of the TIA, the
-  quad and the bias had settled within 0.1 mV by the readings except vref, which settles
-  on ifp with a time constant of about 0.72 us, not the 0.3 us of RFL on CFL1 and CFL2.
+  to 2.6 us (write-back) and 2.8 us (search), with xtrtol 7. From the readings on, ifp
+  moved by under 0.08 mV, ifn and if_out followed vref, and vref settled on ifp with a
+  time constant of about 0.72 us, not the 0.3 us of RFL on CFL1 and CFL2. Apart from the
+  bypass timer, the only other node still moving was the comparator's tail (60 mV over
+  2 us while unclocked).
   lm_comp's 5 pF tap capacitor hangs on vref through only 2.3 kohm, so it joins the
   filter's 3.6 pF. if_out minus vref moves 1.7 mV for each mV of vref minus ifp.
 
