@@ -10,6 +10,7 @@ module lm_trim_tb;
   localparam int         BITS          = 5;
   localparam int         SETTLE_CLOCKS = 40;       // after an offset or code change
   localparam int         WAKE_CLOCKS   = 160;      // after pd falls
+  localparam int         AFTER_SCAN    = 6;        // clocks watched after scan_en falls
   localparam real        TOLERANCE_V   = 0.2e-3;   // IF settling left at a strobe or a reading
   localparam real        PD_LEVEL_V    = 0.05;     // if_out above vssa under pd
   localparam logic [4:0] MID_SCALE     = 5'b10000;
@@ -20,6 +21,7 @@ module lm_trim_tb;
   real        ROUNDING_FRACTIONS [4]   = '{-0.6, -0.4, 0.4, 0.6};
   real        COMPARATOR_OFFSETS_V [2] = '{0.002, -0.002};
   real        SCAN_READ_V [4]          = '{0.0231, -0.0462, 0.0705, 0.0024};
+  int         SCAN_CLOCKS [3]          = '{5, 6, 7};  // capture and 4 shifts, a full turn, one past it
   logic [4:0] SCAN_WORDS [5]           = '{5'b00000, 5'b11111, 5'b01010, 5'b10101, 5'b00111};
   real        THROUGH_PD_V [3]         = '{0.0177, -0.0581, 0.0502};
   logic [4:0] PD_WORDS [2]             = '{5'b11001, 5'b00011};
@@ -128,36 +130,72 @@ module lm_trim_tb;
                       mv(residual()), mv(model.comp_offset_v), mv(0.5 * model.dac_step_v)));
   endtask
 
-  // Six scan clocks with scan_load low: capture, then five bits MSB first.
-  // The word read, the code register and if_out must all be left unchanged.
-  task automatic scan_read(input string name, input logic level);
+  // A read of the given number of scan clocks with scan_load low: the first clock
+  // captures the code, later ones shift it out MSB first and recirculate it, so
+  // scan_out gives the code's bits MSB first, and past the fifth clock its bits
+  // again from the MSB. The code register is checked on every clock from scan_en
+  // rising to AFTER_SCAN clocks after it falls, and must never change. Five and
+  // seven clocks leave the shift register rotated, so a scan that stored it into
+  // the code register without scan_load would change any code but 00000 and 11111;
+  // six clocks rotate it back onto the code and could not show that. if_out must
+  // be left unchanged too.
+  task automatic scan_read(input string name, input int clocks, input logic level);
     logic [4:0] held;
     logic [4:0] word;
+    logic [15:0] bits;      // scan_out after each scan clock, the first in bit 0
+    logic [15:0] expected;
     real start_residual;
-    bit steady;
+    int changed_at;
+    logic [4:0] changed_to;
+    string after_word;
+    string after_expected;
+    string change;
 
     held = code;
     start_residual = residual();
-    steady = 1'b1;
+    changed_at = 0;
+    changed_to = held;
+    bits = 'x;
+    expected = 'x;
     scan_en = 1'b1;
     scan_load = 1'b0;
     scan_in = level;
-    tick();
-    word[4] = scan_out;
-    for (int position = 3; position >= 0; position--) begin
+    for (int clock = 1; clock <= clocks + AFTER_SCAN; clock++) begin
       tick();
-      word[position] = scan_out;
-      if (code !== held) steady = 1'b0;
+      if (clock <= clocks) begin
+        bits[clock - 1] = scan_out;
+        expected[clock - 1] = held[4 - (clock - 1) % BITS];
+      end
+      if (clock == clocks) scan_en = 1'b0;
+      if (code !== held && changed_at == 0) begin
+        changed_at = clock;
+        changed_to = code;
+      end
     end
-    tick();
-    scan_en = 1'b0;
-    tick(2);
-    if (code !== held) steady = 1'b0;
     scan_in = 1'b0;
 
+    for (int position = 4; position >= 0; position--) word[position] = bits[4 - position];
     check({name, ": word read"}, word === held, $sformatf("read %b, code %b", word, held));
-    check({name, ": code unchanged"}, steady && code === held,
-          $sformatf("code %b after the scan, %b before", code, held));
+    if (clocks > BITS) begin
+      after_word = "";
+      after_expected = "";
+      for (int clock = BITS + 1; clock <= clocks; clock++) begin
+        after_word = $sformatf("%s%b", after_word, bits[clock - 1]);
+        after_expected = $sformatf("%s%b", after_expected, expected[clock - 1]);
+      end
+      check({name, ": bits after the word"}, after_word == after_expected,
+            $sformatf("scan clocks %0d to %0d read %s, expected %s, code %b", BITS + 1, clocks,
+                      after_word, after_expected, held));
+    end
+    if (changed_at == 0)
+      change = $sformatf("code %b after the scan, %b before", code, held);
+    else if (changed_at <= clocks)
+      change = $sformatf("code %b at scan clock %0d of %0d, %b before the scan", changed_to, changed_at,
+                         clocks, held);
+    else
+      change = $sformatf("code %b at clock %0d after scan_en fell, %b before the scan", changed_to,
+                         changed_at - clocks, held);
+    check({name, ": code unchanged"}, changed_at == 0 && code === held, change);
     tick(SETTLE_CLOCKS);
     check({name, ": if_out unchanged"}, $abs(residual() - start_residual) <= TOLERANCE_V,
           $sformatf("residual %s after the scan, %s before", mv(residual()), mv(start_residual)));
@@ -262,8 +300,10 @@ module lm_trim_tb;
     foreach (SCAN_READ_V[index]) begin
       offset = SCAN_READ_V[index];
       trim_at($sformatf("scan read at %s", mv(offset)), offset);
-      scan_read($sformatf("scan read at %s, scan_in 0", mv(offset)), 1'b0);
-      scan_read($sformatf("scan read at %s, scan_in 1", mv(offset)), 1'b1);
+      foreach (SCAN_CLOCKS[length])
+        for (int level = 0; level <= 1; level++)
+          scan_read($sformatf("scan read at %s, %0d clocks, scan_in %0d", mv(offset), SCAN_CLOCKS[length],
+                              level), SCAN_CLOCKS[length], 1'(level));
     end
 
     // SCAN WRITE
@@ -275,7 +315,9 @@ module lm_trim_tb;
       scan_write(name, word);
       tick(SETTLE_CLOCKS);
       check_dac(name);
-      scan_read({name, ", read back"}, 1'b1);
+      foreach (SCAN_CLOCKS[length])
+        scan_read($sformatf("%s, read back in %0d clocks", name, SCAN_CLOCKS[length]), SCAN_CLOCKS[length],
+                  1'b1);
     end
 
     // PD IN THE MIDDLE OF A SEARCH
