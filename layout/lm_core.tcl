@@ -124,19 +124,22 @@ proc draw_lm_quad {} {
     set unit_pitch 0.96
     set finger_pitch 0.48
 
-    # LO buses: lo_p_g inner on top, lo_n_g inner at the bottom
+    # LO buses, inner and outer swapped between the halves of the row, so that
+    # each IF strap runs beside lo_p_g over one half and beside lo_n_g over the other
     set lo_bus [dict create \
-        lo_p_g {top 3.35 bottom -3.95} \
-        lo_n_g {top 3.95 bottom -3.35}]
+        left {lo_p_g {top 3.35 bottom -3.95} lo_n_g {top 3.95 bottom -3.35}} \
+        right {lo_p_g {top 3.95 bottom -3.35} lo_n_g {top 3.35 bottom -3.95}}]
 
     # IF straps over the fingers, sources on the middle strap
     set if_y [dict create ifp 1.2 ifn -1.2]
 
+    # The edge units of every hole drain one to ifp and one to ifn, and the
+    # right half mirrors the left, which keeps each device's centroid in the middle.
     set wells {
-        A1 {MA1 MA2 MA2 MA1}
-        B1 {MB1 MB2 MB2 MB1}
-        B2 {MB1 MB2 MB2 MB1}
-        A2 {MA1 MA2 MA2 MA1}
+        A1 {MA1 MA2 MA1 MA2}
+        B1 {MB1 MB2 MB1 MB2}
+        B2 {MB2 MB1 MB2 MB1}
+        A2 {MA2 MA1 MA2 MA1}
     }
     set gate_net [dict create MA1 lo_p_g MA2 lo_n_g MB1 lo_n_g MB2 lo_p_g]
     set drain_net [dict create MA1 ifp MA2 ifn MB1 ifp MB2 ifn]
@@ -174,6 +177,7 @@ proc draw_lm_quad {} {
     foreach {well units} $wells {
         set hole_x1 [expr {$left + $well_index * ($hole_width + $hole_gap)}]
         set x0 [expr {$hole_x1 + 1.825}]
+        set bus [dict get $lo_bus [expr {$well_index < 2 ? "left" : "right"}]]
 
         # At L 0.15 the generator contacts the left gate of a unit at the
         # bottom and the right gate at the top, so each unit reaches both buses.
@@ -183,8 +187,8 @@ proc draw_lm_quad {} {
             lm_quad_fet [string tolower $device]_$well$index $x 0 2 both
             core_via1 $x [dict get $if_y [dict get $drain_net $device]]
             set net [dict get $gate_net $device]
-            lm_quad_gate [expr {$x + 0.24}] top [dict get $lo_bus $net top]
-            lm_quad_gate [expr {$x - 0.24}] bottom [dict get $lo_bus $net bottom]
+            lm_quad_gate [expr {$x + 0.24}] top [dict get $bus $net top]
+            lm_quad_gate [expr {$x - 0.24}] bottom [dict get $bus $net bottom]
             incr index
         }
 
@@ -229,22 +233,53 @@ proc draw_lm_quad {} {
     core_paint m3 $a_x1 -0.19 $a_x2 0.19
 
     # LO
-    # Each line has one inner and one outer bus, joined on metal3 at its own end
+    # Each line joins its top and bottom bus on metal3 at its own end of the row
     set join_x [expr {$right + 0.55}]
     set bus_far [expr {$right - 1.22}]
+    set bus_end [dict create \
+        lo_p_g [list [expr {-$join_x - 0.19}] $bus_far] \
+        lo_n_g [list [expr {-$bus_far}] [expr {$join_x + 0.19}]]]
     foreach {net sign} {lo_p_g -1 lo_n_g 1} {
-        set x1 [expr {$sign * ($join_x + 0.19)}]
-        set x2 [expr {-$sign * $bus_far}]
         set x_join [expr {$sign * $join_x}]
-        foreach side {top bottom} {
-            set y [dict get $lo_bus $net $side]
-            core_paint m2 [expr {min($x1, $x2)}] [expr {$y - 0.19}] [expr {max($x1, $x2)}] [expr {$y + 0.19}]
-            core_via2 $x_join $y
-        }
-        set y_top [dict get $lo_bus $net top]
-        set y_bottom [dict get $lo_bus $net bottom]
+        set half [expr {$sign < 0 ? "left" : "right"}]
+        set y_top [dict get $lo_bus $half $net top]
+        set y_bottom [dict get $lo_bus $half $net bottom]
+        core_via2 $x_join $y_top
+        core_via2 $x_join $y_bottom
         core_paint m3 [expr {$x_join - 0.19}] [expr {$y_bottom - 0.19}] [expr {$x_join + 0.19}] [expr {$y_top + 0.19}]
         core_label $net m3 [expr {$x_join - 0.19}] -0.19 [expr {$x_join + 0.19}] 0.19
+    }
+
+    # track swap in the middle of the row: the line that is inner on the left
+    # crosses over on metal3, the other jogs on metal2. The gap on the inner
+    # tracks, next to the IF straps, is centred on the row.
+    set cross_in -0.29
+    set cross_out 0.85
+    set jog_x 0.29
+    foreach side {top bottom} {
+        foreach net {lo_p_g lo_n_g} {
+            set y_left [dict get $lo_bus left $net $side]
+            set y_right [dict get $lo_bus right $net $side]
+            set y_low [expr {min($y_left, $y_right)}]
+            set y_high [expr {max($y_left, $y_right)}]
+            lassign [dict get $bus_end $net] x_left x_right
+            if {abs($y_left) < abs($y_right)} {
+                core_paint m2 $x_left [expr {$y_left - 0.19}] $cross_in [expr {$y_left + 0.19}]
+                core_paint m2 $cross_out [expr {$y_right - 0.19}] $x_right [expr {$y_right + 0.19}]
+                core_via2 $cross_in $y_left
+                core_via2 $cross_out $y_right
+                core_paint m3 [expr {$cross_in - 0.19}] [expr {$y_left - 0.19}] \
+                    [expr {$cross_out + 0.19}] [expr {$y_left + 0.19}]
+                core_paint m3 [expr {$cross_out - 0.19}] [expr {$y_low - 0.19}] \
+                    [expr {$cross_out + 0.19}] [expr {$y_high + 0.19}]
+            } else {
+                set jog_x1 [expr {$jog_x - 0.19}]
+                set jog_x2 [expr {$jog_x + 0.19}]
+                core_paint m2 $x_left [expr {$y_left - 0.19}] $jog_x2 [expr {$y_left + 0.19}]
+                core_paint m2 $jog_x1 [expr {$y_right - 0.19}] $x_right [expr {$y_right + 0.19}]
+                core_paint m2 $jog_x1 [expr {$y_low - 0.19}] $jog_x2 [expr {$y_high + 0.19}]
+            }
+        }
     }
 
     # IF
