@@ -207,15 +207,15 @@ Power-down
 
 pd high, or vddd absent, turns off every analog branch: the bias core is cut at its
 resistor, PMOS gates go to vdda, and the quad gates and vlo_cm go to vssa. The supply
-current is then 0.077 uA with pd high and 0.129 uA with vddd absent at ff_hot (pdown,
-CI run of commit d32013d). The LO should be stopped while the macro is powered down. The code register and the
+current is then 0.077 uA with pd high and with vddd absent at ff_hot (pdown,
+CI run of commit e88b876). The LO should be stopped while the macro is powered down. The code register and the
 scan path stay on vddd.
 
 Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-a1549e6 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+e88b876 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -304,16 +304,16 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (top)
    * - IF offset after trim, 20 seeds
-     - -3.02
+     - -3.30
      -
-     - +2.28
+     - +2.33
      - mV
      - within 20
      - extracted (offset)
-   * - IF offset before trim, 20 seeds (mean -0.26, sigma 13.2)
-     - -24.5
+   * - IF offset before trim, 20 seeds (mean -1.53, sigma 12.2)
+     - -21.7
      -
-     - +20.2
+     - +19.4
      - mV
      -
      - extracted (offset)
@@ -325,9 +325,9 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (offset)
    * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
-     - -5.88
+     - -6.13
      -
-     - +7.98
+     - +7.67
      - mV
      - within 20
      - extracted (offset)
@@ -369,7 +369,7 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
    * - Supply current, powered down, ff_hot (worse of pd high and vddd absent)
      -
      -
-     - 0.129
+     - 0.077
      - uA
      - at most 5
      - extracted (pdown)

@@ -115,6 +115,26 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - misses wake_up, hidden by the benches
      - The bypass timer releases 0.25 to 0.46 us after enable and half holds the bypass on while a search runs. top reads its gain 0.2 us after the bypass has closed, and wake reads its final gain 0.7 us after the last release. Benches that start enabled hold half high for their first 150 ns (lo_start in control_hold), as the timer does at a wake-up, because the filter otherwise settles through their window.
      - wake (CI run of commit d32013d, extracted core): 0.365, 0.46 and 0.265 us at tt, ss_cold and ff_hot. A wake run at ss_cold showed 19.6 dB at 20 MHz while the bypass conducts and 14.95 dB after it (signoff sim while designing, before the OTA change). top's gain 17.79, 17.39 and 17.84 dB. The 27 C write-back repeat is a record of make trim-ends.
+   * - U3
+     - The logic testbench read the code with six scan clocks only, which rotate the word back onto itself, so a scan that stores on every read passed all 962 checks, and the planted logic fault inverted the comparator on one bit only.
+     - the R2 bug class escapes the bench
+     - The testbench reads the code with five, six and seven scan clocks, with scan_in at 0 and at 1, checks every bit on scan_out, and checks the code register on every clock until six clocks after scan_en falls. The planted fault drops scan_load from the store condition.
+     - logic (CI run of commit e88b876): 0 of 1066 checks failed on lm_trim. Under the fault scan_store, 36 checks fail (every five- and seven-clock read of a code other than 00000 and 11111), and the fault is caught.
+   * - U7
+     - Each IF strap of the drawn quad coupled more to one LO bus than the other, and both edge units of each well drove ifp.
+     - offset
+     - The LO buses trade their inner and outer tracks between the two halves of the row, and the units alternate (A1 MA1 MA2 MA1 MA2, B1 MB1 MB2 MB1 MB2, B2 MB2 MB1 MB2 MB1, A2 MA2 MA1 MA2 MA1), so each hole has one edge unit on ifp and one on ifn.
+     - Extraction of commit 27a7e50 (signoff run signoff/core.toml, PEX netlist of lm_quad): ifp to lo_p_g 1.192 fF and to lo_n_g 1.192 fF, ifn to lo_p_g 1.178 fF and to lo_n_g 1.178 fF (1.519, 0.851, 0.848 and 1.517 fF before), so the differential coupling is 0.000 fF against 1.338 fF. offset over 20 seeds at tt (CI run of commit e88b876): untrimmed mean -1.53 mV (-0.26 mV before), trimmed -3.30 to +2.33 mV. The in port under ip's metal3 strap and the LO ports at opposite ends are not changed yet.
+   * - U9
+     - The crossed-LO fault ran only the transistor gain row, so nothing showed that it moves a figure of the model.
+     - a fault requirement unshown
+     - Row model_gain holds lm_model's own gain at tt at 6 dB or more, and the fault quad_lo_swap_model applies the same patch and must fail it.
+     - CI run of commit e88b876: model_gain 17.63 dB at tt, and quad_lo_swap_model is caught. A model run at tt under the patch (signoff sim, before the quad was redrawn) gave 2.85 dB for the model and 3.38 dB for the transistors, with the model's RF transconductance at 3.2 mS against 19.1 mS.
+   * - V2
+     - The additions of the revised plan would take CI well past its 30 minute aim.
+     - misses the CI aim
+     - The offset decks keep trtol at 7 with the logic's XSPICE devices in the circuit (doc/failures.rst, CI time), which halved the offset bench. The comparison and fault rows added run at tt alone.
+     - Clean-clone CI of commit a1549e6: 18.9 minutes and 126 CPU minutes. Of commit e88b876, with dac_step, model_gain and its fault added: 27.6 minutes and 166 CPU minutes, with one model bench at a time of other work sharing the machine.
 
 Runs
 ----

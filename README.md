@@ -13,7 +13,7 @@ make typical    # the whole circuit at tt: trim sequence, scan-out and mixing (t
 make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make typical` takes about four minutes and `make test` 19 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
+`make typical` takes about four minutes and `make test` 28 minutes on 8 cores in the run recorded below. `make -j8 benches` runs every bench at tt side by side, and `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with numpy and pytest. The SKY130 kit (sky130A) must sit under PDK_ROOT (default /opt/pdk). The datasheet plots (`make datasheet-plots`) also need matplotlib, which CI does not use. The last line of `signoff run` is its verdict, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit a1549e6 in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the three planted faults of the configuration (Miller capacitor, crossed quad LO pair, SAR polarity) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit e88b876 in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the four planted faults of the configuration (Miller capacitor, crossed quad LO pair on the transistor gain and on the model's gain, scan_load dropped from the store condition) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so the OTA holds ifn at the level of ifp at every corner and code and only mismatch is left to trim. Without mismatch the search ends at code 16 at tt, ss_cold and ff_hot. The first cut took the reference from a replica in lm_bias, which left +38 mV of systematic offset at tt and +60 mV at ss_cold on the extracted core (codes 21 to 31, code 31 at ss_cold, CI run of commit 5392c5f).
 
@@ -79,24 +79,26 @@ The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so 
 |---|---|---|---|---|---|
 | Whole circuit after the trim sequence (top), gain at 5 MHz IF, typical | at least 6 dB | 17.79 dB | tt | | met, extracted core |
 | Whole circuit after the trim sequence (top), gain at 5 MHz IF | at least 6 dB | 17.39 dB | ss_cold | 17.39 to 17.84 dB | met, extracted core |
-| Code found by the search without mismatch (top) | printed | 16 | | 16 at every corner | printed |
+| Code found by the search without mismatch (top, code_band) | 6 to 25 | 16 | | 16 at every corner | met, extracted core |
+| Trim DAC step inside the whole circuit, LO running, code 16 to 17 and 8 to 24 (dac_step) | printed, 5 mV designed | 4.73 mV | ss_cold | 4.73 to 5.11 mV (16 to 17), 4.66 to 5.11 mV (8 to 24) | printed, extracted core |
 | Conversion gain at 5 MHz IF (conv) | at least 6 dB | 17.30 dB | ss_cold | 17.30 to 17.85 dB | met, extracted core |
 | IF -3 dB bandwidth (ifbw) | at least 20 MHz | 34.2 MHz | ss_cold | 34.2 to 96.7 MHz | met, extracted core |
 | Input return loss, 2.35 to 2.55 GHz, quad static (s11) | -9 dB or better | -10.87 dB | ss_cold | -12.16 to -10.87 dB | met, extracted core |
 | Input return loss of the core alone (core_s11, signoff/core.toml) | -9 dB or better | -10.89 dB | ss_cold | -12.16 to -10.89 dB | met, extracted core |
 | Gain within 1 dB of final after enable (wake) | at most 2 us | 0.46 us | ss_cold | 0.27 to 0.46 us | met, extracted core |
-| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -3.02 mV | tt, seed 2 | -3.02 to +2.28 mV | met, extracted core |
-| IF offset before trim, 20 fixed seeds (offset) | printed | -24.5 mV | tt, seed 15 | -24.5 to +20.2 mV, mean -0.26 mV, sigma 13.2 mV, codes found 12 to 20 | printed |
-| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | +7.98 mV | tt, seed 12 | -5.88 to +7.98 mV | met, extracted core |
+| IF offset after trim, 20 fixed seeds (offset) | within +-20 mV | -3.30 mV | tt, seed 2 | -3.30 to +2.33 mV | met, extracted core |
+| IF offset before trim, 20 fixed seeds (offset) | printed | -21.7 mV | tt, seed 15 | -21.7 to +19.4 mV, mean -1.53 mV, sigma 12.2 mV, codes found 12 to 20 | printed |
+| IF offset after the code is written back at -40 C, 1.62 V and at 85 C, 1.98 V (offset) | within +-20 mV | +7.67 mV | tt, seed 12 | -6.13 to +7.67 mV | met, extracted core |
 | OTA vref against comparator vref at the MSB strobe (top) | within +-2 mV | +0.26 mV | ss_cold | -0.001 to +0.26 mV | met, extracted core |
 | OTA vref filter bypass off after enable, no search (bypass) | at most 0.75 us | 0.66 us | ss_cold | 0.34 to 0.66 us | met, schematic (lm_bias and lm_tia) |
 | OTA vref filter bypass off after the search ends (bypass) | at most 300 ns | 220 ns | ss_cold | 106 to 220 ns | met, schematic (lm_bias and lm_tia) |
 | Supply current, enabled (conv) | at most 8 mA at tt | 3.50 mA | tt | | met, extracted core |
-| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.129 uA | ff_hot | | met, extracted core |
+| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
 | TIA loop phase margin (tia_loop) | at least 45 deg | 56.8 deg | ss_cold | 56.8 to 60.2 deg | met, extracted mirror |
 | Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.25 to 0.29 us | met, schematic (lm_bias alone) |
-| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.15 dB | tt | -0.15 to +0.01 dB | met, model and extracted core |
-| Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 962 failed | | | met, RTL and model |
+| Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.16 dB | tt | -0.16 to +0.01 dB | met, model and extracted core |
+| Gain of lm_model alone at tt (model, model_gain) | at least 6 dB | 17.63 dB | tt | | met, model |
+| Trim logic testbench around lm_model (logic) | no failed check, at least 50 checks | 0 of 1066 failed | | | met, RTL and model |
 | Trim logic reset test (logic) | no unknown output | 0 | | | met, RTL |
 | lm_trim through the stock flow, routing violations (flow) | none | 0 | | | met, routed |
 | lm_trim setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 ns | hold 0.203 ns | fast | setup 9.12 and 9.62 ns, hold 0.745 and 0.203 ns | met, routed |
@@ -135,9 +137,9 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 | iip3 | 0.8 us transient, two tones | 79 s | tt |
 | noise | 0.8 us transient and two .noise runs | 72 s | tt |
 | trim_loop | search around a stand-in IF path | 10 to 11 s | 3 corners |
-| logic | testbench and reset test in Icarus | 6 s | once, again under the SAR fault |
+| logic | testbench and reset test in Icarus | 6 s | once, again under the scan-store fault |
 | startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 8 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` of commit a1549e6 on a clean clone with an empty HOME took 18.9 minutes of wall time and 126 CPU minutes on 8 cores (31.5 minutes and 221 CPU minutes for commit d32013d). The offset bench's 20 seeds took about 72 of those CPU minutes against 163, because ngspice had lowered trtol to 1 for the whole circuit for the sake of the logic's XSPICE devices, and the offset decks now keep it at 7 (doc/failures.rst, CI time).
+The whole `.ci/run` of commit a1549e6 on a clean clone with an empty HOME took 18.9 minutes of wall time and 126 CPU minutes on 8 cores (31.5 minutes and 221 CPU minutes for commit d32013d). The run of commit e88b876, with the dac_step bench, the model's gain row and its crossed-LO fault added, took 27.6 minutes and 166 CPU minutes, while the simulations of one model bench at a time shared the machine. The offset bench's 20 seeds took about 72 of those CPU minutes against 163, because ngspice had lowered trtol to 1 for the whole circuit for the sake of the logic's XSPICE devices, and the offset decks now keep it at 7 (doc/failures.rst, CI time).
 
 The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`, circuit of commit d32013d): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.22 dB of its value at +3 dBm, the phase margin is at least 54.1 deg, and the bypass of the TIA's reference filter is off 0.34 to 0.66 us after enable and 97 to 252 ns after the end of a search, before the offset readings of the trim sequence.
