@@ -7,12 +7,13 @@ that the named run wrote; a missing file or figure ends the script with an error
 """
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import trim_record
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIGURE = re.compile(r"^\s*(gain_([0-9.]+)mhz_db)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -53,12 +54,8 @@ def sample_rows(run, row):
     path = run / "values.csv"
     if not path.is_file():
         raise PlotError(f"no {path}")
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            match = re.fullmatch(r"tt sample (\d+)", record["where"])
-            if record["row"] == row and match:
-                values[int(match.group(1))] = float(record["value"])
+    samples = trim_record.read(path).get("tt", {})
+    values = {seed: figures[row] for seed, figures in samples.items() if row in figures}
     if not values:
         raise PlotError(f"{path} holds no samples of {row}")
     return values
