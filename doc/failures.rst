@@ -398,3 +398,13 @@ CI time
   with the trimmed offset at -3.02 to +2.28 mV, trim_temperature at -5.88 to +7.98 mV and
   the same code on every seed as before. The clean-clone run of commit a1549e6 took 18.9 minutes and
   126 CPU minutes.
+
+Quad coupling
+-------------
+
+* **Swapped buses left 18 aF between the lines.** With the LO buses trading tracks in the
+  middle of the quad's row, a first drawing put the gap on the inner tracks off the
+  middle, and the extraction (signoff run signoff/core.toml) gave ifp 1.183 fF to lo_p_g
+  and 1.201 fF to lo_n_g, ifn 1.187 and 1.169 fF. The gap is now centred on the row, and
+  the extraction of commit 27a7e50 gives 1.192 and 1.192 fF on ifp and 1.178 and 1.178 fF
+  on ifn.

@@ -71,7 +71,7 @@ Conversion gain is the IF amplitude at the load over 3.162 mV.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit e88b876 in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the four planted faults of the configuration (Miller capacitor, crossed quad LO pair on the transistor gain and on the model's gain, scan_load dropped from the store condition) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the CI time and the ideal stand-ins of some block benches) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
+Every figure below comes from the `signoff run signoff/launchmix.toml` of the CI run (`.ci/run`) of commit e88b876 in a clean clone with an empty HOME, which simulates lm_rfstage, lm_quad and lm_mirror extracted from their layouts (fingers merged, every extracted capacitor kept) inside the schematic lm_top ("extracted core"). That run ended SIGNOFF PASS: every row of the specification is met, and the four planted faults of the configuration (Miller capacitor, crossed quad LO pair on the transistor gain and on the model's gain, scan_load dropped from the store condition) are caught. What is still open beyond the rows (the stretch noise figure, the plan's input-node budget, the ideal stand-ins of some block benches, the trim-over-process record, the undrawn leaves and the other items of the design review not built yet) is listed in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched for the three cells, core_s11 met, and the planted layout fault caught by LVS.
 
 The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so the OTA holds ifn at the level of ifp at every corner and code and only mismatch is left to trim. Without mismatch the search ends at code 16 at tt, ss_cold and ff_hot. The first cut took the reference from a replica in lm_bias, which left +38 mV of systematic offset at tt and +60 mV at ss_cold on the extracted core (codes 21 to 31, code 31 at ss_cold, CI run of commit 5392c5f).
 
