@@ -22,13 +22,16 @@ module lm_model (
   localparam real LO_ENVELOPE_S  = 10e-9; // averaging time of the LO gate amplitude
 
   // PARAMETERS
-  // Defaults are the tt values that the model bench extracted on the extracted core. Each
-  // one can be set by a plusarg of its own name at time 0, or assigned hierarchically at
-  // any time.
+  // The built-in values serve benches that set only a few parameters, such as the logic
+  // testbenches. They come from model bench runs at tt on earlier cuts of the circuit, not
+  // the present one: offset_v is the first cut's, with its vref replica, and tail_a is a
+  // fit to the front run alone, before the bench fitted the side current to the whole
+  // path. The model bench sets every parameter at its corner. Each can be set by a plusarg
+  // of its own name at time 0, or assigned hierarchically at any time.
   real step_s         = 5e-12;         // time step
   real gm_rf_s        = 19.16e-3;      // RF stage, differential current into the quad per volt at rf_in
   real eta_rf         = 0.922;         // share of that current reaching the quad at 2.45 GHz
-  real tail_a         = 7.19e-3;       // side current where a quad side empties, fitted to the front's compression
+  real tail_a         = 7.19e-3;       // side current where a quad side empties
   real tail_soft_a    = 360e-6;        // softness of a side emptying
   real lo_gate_gain   = 0.938;         // quad gate over lm_top LO pin voltage, differential, at the LO
   real lo_switch_v    = 0.103;         // quad commutation characteristic, see commutation()
@@ -43,8 +46,8 @@ module lm_model (
   real out_floor_v    = 0.046;         // lowest if_out above vssa
   real out_knee_v     = 0.0145;        // softness of the output limit
   real vref_v         = 1.360;         // TIA reference
-  real offset_v       = 37.9e-3;       // if_out - vref at code 10000, half low
-  real dac_step_v     = 4.576e-3;      // if_out shift of one code step
+  real offset_v       = 37.9e-3;       // if_out - vref at code 10000, half low, LO running
+  real dac_step_v     = 4.576e-3;      // if_out shift of one code step through z_tia_ohm, before LO loss
   real comp_offset_v  = 0.0;
   real wake_delay_s   = 23.8e-9;       // dead time after pd falls
   real wake_bias_s    = 21.1e-9;       // bias and gain time constant
@@ -53,6 +56,7 @@ module lm_model (
   // STATE
   real    t_enable;                // time pd last fell, s
   real    pole1, pole2;            // IF pole outputs, V about vref
+  real    vref_level;              // TIA reference as it wakes, V
   real    lo_power;                // mean square of the gate voltage, V^2
   real    code_value;
   logic   powered;
@@ -115,8 +119,8 @@ module lm_model (
 
   // ANALOG PATH
   task automatic advance(input real dt);
-    real now, awake, bias_level, vref_level, v_gate, i_rf, i_side_p, i_side_n, slope, i_if;
-    real lo_amplitude, lo_excess, z_if, v_trim, v_if;
+    real now, awake, bias_level, v_gate, i_rf, i_side_p, i_side_n, slope, i_if;
+    real lo_amplitude, lo_excess, z_if, i_trim, v_if;
 
     now = $realtime * 1e-9;
     powered = (pd === 1'b0) && (vddd > VDDD_PRESENT_V);
@@ -131,6 +135,7 @@ module lm_model (
       t_enable   = -1.0;
       pole1      = 0.0;
       pole2      = 0.0;
+      vref_level = vssa;
       if_out     = vssa;
       return;
     end
@@ -157,9 +162,9 @@ module lm_model (
     lo_excess = (lo_amplitude > lo_loss_knee_v) ? lo_amplitude - lo_loss_knee_v : 0.0;
     z_if = z_tia_ohm / (1.0 + z_tia_ohm * lo_loss_s_per_v2 * lo_excess * lo_excess);
 
-    // the trim DAC's steered current adds at the same node
-    v_trim = offset_v - dac_step_v * code_value;
-    v_if = bias_level * (z_if * i_if + v_trim);
+    // The trim DAC's steered current adds to the quad's and sees the same transimpedance
+    i_trim = dac_step_v / z_tia_ohm * code_value;
+    v_if = bias_level * (z_if * (i_if - i_trim) + offset_v);
 
     // IF poles, exact for a held input so that a 1 ns step keeps the DC path right
     pole1 = pole1 + (v_if - pole1) * (1.0 - $exp(-2.0 * PI * if_pole1_hz * dt));
@@ -172,6 +177,7 @@ module lm_model (
     t_enable   = -1.0;
     pole1      = 0.0;
     pole2      = 0.0;
+    vref_level = 0.0;
     lo_power   = 0.0;
     code_value = 0.0;
     powered    = 1'b0;
@@ -184,11 +190,13 @@ module lm_model (
   end
 
   // COMPARATOR
-  // StrongARM decision on the rising strobe, held by the SR latch
+  // StrongARM decision on the rising strobe, held by the SR latch. Its reference tap
+  // follows the TIA's reference as it wakes, so a strobe soon after enable sees the
+  // offset and the DAC only.
   initial comp_out = 1'b0;
 
   always @(posedge comp_clk)
-    if (pd === 1'b0 && vddd > VDDD_PRESENT_V) comp_out <= (if_out > vref_v + comp_offset_v);
+    if (pd === 1'b0 && vddd > VDDD_PRESENT_V) comp_out <= (if_out > vref_level + comp_offset_v);
 
   always @(pd or vddd)
     if (pd !== 1'b0 || vddd <= VDDD_PRESENT_V) comp_out <= 1'b0;

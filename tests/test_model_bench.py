@@ -199,3 +199,59 @@ def test_fit_tail_keeps_a_model_that_compresses_enough():
 def test_fit_tail_fails_out_of_reach():
     with pytest.raises(model_bench.BenchError):
         model_bench.fit_tail(lambda tail: -0.1, -1.0, 7e-3)
+
+
+# OFFSET AGAINST CODE
+
+LO_PATH = {"z_tia_ohm": 900.0, "lo_loss_knee_v": 0.3, "lo_loss_s_per_v2": 1e-3, "lo_gate_gain": 1.0}
+
+
+def test_step_before_loss_undoes_the_lo_loss():
+    # 0.5 V past the knee costs 900 * 1e-3 * 0.25 = 22.5 % of conductance
+    assert model_bench.step_before_loss(4e-3, LO_PATH, 0.8) == pytest.approx(4e-3 * 1.225, rel=1e-12)
+    assert model_bench.step_before_loss(4e-3, LO_PATH, 0.2) == pytest.approx(4e-3, rel=1e-12)
+
+
+def test_search_testbench_runs_the_circuit_sequence_with_the_lo():
+    text = model_bench.search_testbench(1.62, 0.82)
+    assert "lm_trim trim" in text and "lm_model dut" in text
+    assert "vdda = 1.62;" in text and "0.5 * 0.82 * $sin" in text
+    assert "#5 clk = 1'b1;" in text and "#540 start = 1'b1;" in text
+
+
+def search(tmp_path, lo_amplitude, **changes):
+    parameters = {**LO_PATH, "offset_v": 0.021, "dac_step_v": model_bench.step_before_loss(4e-3, LO_PATH, 0.8),
+                  **changes}
+    return model_bench.model_search(tmp_path, parameters, 1.8, lo_amplitude)
+
+
+def test_model_search_trims_with_the_step_taken_with_the_lo_running(tmp_path):
+    # 4 mV a code with the LO running: the last code kept is 21, which leaves 1 mV
+    code, residual = search(tmp_path, 0.8)
+    assert code == 21
+    assert residual == pytest.approx(1e-3, abs=0.02e-3)
+
+
+def test_model_step_grows_without_the_lo_loss(tmp_path):
+    # 4.9 mV a code with the LO stopped: the last code kept is 20, which leaves 1.4 mV
+    code, residual = search(tmp_path, 0.0)
+    assert code == 20
+    assert residual == pytest.approx(0.021 - 4 * 4.9e-3, abs=0.02e-3)
+
+
+def test_model_comparator_ignores_the_reference_still_waking(tmp_path):
+    # with 200 ns the IF level is still about 90 mV short at the first strobe
+    code, residual = search(tmp_path, 0.8, wake_vref_s=200e-9)
+    assert code == 21
+    assert residual == pytest.approx(1e-3, abs=0.02e-3)
+
+
+def test_mismatch_in_the_header_is_seen():
+    assert model_bench.unmatched("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    assert not model_bench.unmatched("* tt\n.param MC_MM_SWITCH=1\n.temp 27\n")
+    assert not model_bench.unmatched("* tt\n.temp 27\n")
+
+
+def test_circuit_search_refuses_a_header_with_mismatch(tmp_path):
+    with pytest.raises(BenchError, match="mismatch"):
+        model_bench.circuit_search(tmp_path, ".param MC_MM_SWITCH=1\n", tmp_path / "cells.spice")

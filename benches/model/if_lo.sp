@@ -1,11 +1,33 @@
-model if_lo: IF transimpedance and offset with the LO running, RF off
+model if_lo: IF transimpedance, offset and DAC step with the LO running, RF off
 .include ../../spice/lm_top.spice
 .include ../include/control_hold.sp
 .include ../include/harness.sp
 
 vrf rf_src 0 dc 0
 rrf rf_src rf_in 50
-xctl code4 code3 code2 code1 code0 half comp_clk pd 0 lo_start vddd 0 control_hold
+
+* CONTROL PINS
+* Kit buffers hold the pins as control_hold does, except that the code comes from the
+* parameter code, so that the DAC step is read at the same LO drive as the offset.
+.param code=16
+.param bit4={vddd*(floor(code/16) - 2*floor(code/32))}
+.param bit3={vddd*(floor(code/8) - 2*floor(code/16))}
+.param bit2={vddd*(floor(code/4) - 2*floor(code/8))}
+.param bit1={vddd*(floor(code/2) - 2*floor(code/4))}
+.param bit0={vddd*(code - 2*floor(code/2))}
+vcode4 code4_in 0 {bit4}
+vcode3 code3_in 0 {bit3}
+vcode2 code2_in 0 {bit2}
+vcode1 code1_in 0 {bit1}
+vcode0 code0_in 0 {bit0}
+xb4 code4_in 0 0 vddd vddd code4 sky130_fd_sc_hd__buf_2
+xb3 code3_in 0 0 vddd vddd code3 sky130_fd_sc_hd__buf_2
+xb2 code2_in 0 0 vddd vddd code2 sky130_fd_sc_hd__buf_2
+xb1 code1_in 0 0 vddd vddd code1 sky130_fd_sc_hd__buf_2
+xb0 code0_in 0 0 vddd vddd code0 sky130_fd_sc_hd__buf_2
+xbhalf lo_start 0 0 vddd vddd half sky130_fd_sc_hd__buf_2
+xbclk 0 0 0 vddd vddd comp_clk sky130_fd_sc_hd__buf_2
+xbpd 0 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * LO START
 * Held for 50 ns only, so the reference filter's bypass is off by 0.27 us at every

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,10 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .trim_bench import ROOT, BenchError, compose, needed, simulate
+from .trim_bench import ROOT, TRIMMED_WINDOW, BenchError, compose, needed, offset_mv, printed, simulate
 
 DECKS = ROOT / "benches/model"
 MODEL = ROOT / "rtl/lm_model.sv"
+TRIM = ROOT / "rtl/lm_trim.sv"
+SEARCH_DECK = ROOT / "benches/offset.sp"
+TRIM_VVP = ROOT / "build/rtl/lm_trim.vvp"
 
 RF_HZ = 2.45e9
 LO_HZ = 2.445e9
@@ -30,6 +34,8 @@ PROBE_HZ = 40e6  # the second IF test tone, near the IF bandwidth
 LO_LOW_DBM = 0.0  # the second LO drive of if_lo.sp, for the IF loss against LO amplitude
 ENABLE_S = 100e-9  # pd falls in wake.sp
 FIT_DBM = -15.0  # the whole path's compression is fitted here, near its P1dB
+STEP_CODE = 17  # the second code of if_lo.sp, beside mid-scale
+DAC_STEP_DESIGN_V = 5e-3
 
 MODEL_PARAMETERS = (
     "step_s", "gm_rf_s", "eta_rf", "tail_a", "tail_soft_a", "lo_gate_gain", "lo_switch_v", "lo_tanh_gain",
@@ -241,6 +247,11 @@ def lo_transimpedance(parameters, amplitude):
     return z_tia / (1 + z_tia * parameters["lo_loss_s_per_v2"] * excess ** 2)
 
 
+def step_before_loss(running_step, parameters, amplitude):
+    """lm_model's dac_step_v that gives running_step with a sine LO of this differential gate amplitude."""
+    return running_step * parameters["z_tia_ohm"] / lo_transimpedance(parameters, amplitude)
+
+
 def softplus(value):
     return np.where(value > 0, value + np.log1p(np.exp(-np.abs(value))), np.log1p(np.exp(np.minimum(value, 0))))
 
@@ -355,24 +366,131 @@ def plusargs(parameters):
     return [f"+{name}={value:.9e}" for name, value in parameters.items()]
 
 
-def run_model(folder, parameters, vdd, rf_amplitude, lo_amplitude, **options):
-    """Compiles lm_model with a generated testbench, runs it and returns its if_out samples."""
+def icarus(folder, top, text, sources, parameters):
+    """Compiles a generated testbench with its sources, runs it with the parameters as
+    plusargs and returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_gain.sv").write_text(testbench(vdd, rf_amplitude, lo_amplitude, **options))
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "model_gain.vvp", str(MODEL), "model_gain.sv"],
+    (folder / f"{top}.sv").write_text(text)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{top}.vvp", *map(str, sources), f"{top}.sv"],
                               cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed in {folder}: {compiled.stderr.strip()[:400]}")
     with open(folder / "vvp.log", "w") as log:
-        status = subprocess.run(["vvp", "-n", "model_gain.vvp", *plusargs(parameters)], cwd=folder,
+        status = subprocess.run(["vvp", "-n", f"{top}.vvp", *plusargs(parameters)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"vvp failed in {folder} (exit {status})")
+    return (folder / "vvp.log").read_text(errors="replace")
+
+
+def run_model(folder, parameters, vdd, rf_amplitude, lo_amplitude, **options):
+    """Runs lm_model in a generated testbench and returns its if_out samples."""
+    icarus(folder, "model_gain", testbench(vdd, rf_amplitude, lo_amplitude, **options), [MODEL], parameters)
     return measure.read_wrdata(folder / "if_out.txt", ["out"])
 
 
 def last_window_amplitude(data, frequency=IF_HZ):
     return measure.tone_amplitude(data["time"], data["out"], frequency, data["time"][-1] - WINDOW_S, WINDOW_S)
+
+
+# MODEL SEARCH
+
+SEARCH_TESTBENCH = """`timescale 1ns / 1fs
+
+module model_search;
+  real rf_in, lo_p, lo_n, if_out, vdda, vssa, vddd, now;
+  logic clk, rst_n, start, scan_en, scan_load, scan_in, pd;
+  logic [4:0] code;
+  logic half, comp_clk, comp_out, done, scan_out;
+
+  lm_trim trim (.clk(clk), .rst_n(rst_n), .start(start), .comp_out(comp_out), .scan_en(scan_en),
+                .scan_load(scan_load), .scan_in(scan_in), .pd(pd), .code(code), .half(half),
+                .comp_clk(comp_clk), .done(done), .scan_out(scan_out));
+
+  lm_model dut (.rf_in(rf_in), .lo_p(lo_p), .lo_n(lo_n), .if_out(if_out), .code(code),
+                .half(half), .comp_clk(comp_clk), .comp_out(comp_out), .pd(pd),
+                .vdda(vdda), .vssa(vssa), .vddd(vddd));
+
+  // CLOCK
+  // Rising edges at 5 ns + k x 25 ns, as in the circuit's search
+  initial begin
+    clk = 1'b0;
+    #5 clk = 1'b1;
+    forever #12.5 clk = ~clk;
+  end
+
+  // LO RUNNING, RF OFF
+  // Inputs change half a step away from the model's own steps
+  initial begin
+    vdda = {vdd}; vssa = 0.0; vddd = {vdd};
+    rf_in = 0.0; lo_p = 0.0; lo_n = 0.0;
+    #({step_ns} / 2);
+    forever begin
+      now = $realtime * 1e-9;
+      lo_p = 0.5 * {lo_amplitude} * $sin(2.0 * 3.14159265358979 * {lo_hz} * now);
+      lo_n = -lo_p;
+      #({step_ns});
+    end
+  end
+
+  // TRIM SEQUENCE
+  // The circuit's: rst_n low from 10 to 40 ns, pd falling at 60 ns, start high from 600 to 625 ns
+  initial begin
+    rst_n = 1'b1; start = 1'b0; scan_en = 1'b0; scan_load = 1'b0; scan_in = 1'b0; pd = 1'b1;
+    #10 rst_n = 1'b0;
+    #30 rst_n = 1'b1;
+    #20 pd = 1'b0;
+    #540 start = 1'b1;
+    #25 start = 1'b0;
+    wait (done === 1'b1);
+    #{read_ns};
+    $display("model_code = %0d", code);
+    $display("model_trimmed_v = %.9e", if_out - dut.vref_level);
+    $finish;
+  end
+
+  initial begin
+    #{limit_ns};
+    $display("model search not done by %0d ns", {limit_ns});
+    $finish;
+  end
+endmodule
+"""
+
+
+def search_testbench(vdd, lo_amplitude, step_s=MODEL_STEP_S, read_s=100e-9, limit_s=2e-6):
+    return SEARCH_TESTBENCH.format(vdd=f"{vdd:.6g}", step_ns=f"{step_s * 1e9:.9g}",
+                                   lo_amplitude=f"{lo_amplitude:.9g}", lo_hz=f"{LO_HZ:.9g}",
+                                   read_ns=f"{read_s * 1e9:.9g}", limit_ns=f"{round(limit_s * 1e9)}")
+
+
+def model_search(folder, parameters, vdd, lo_amplitude):
+    """(code, if_out - vref after done) of lm_trim's search around lm_model, LO running."""
+    log = icarus(folder, "model_search", search_testbench(vdd, lo_amplitude), [TRIM, MODEL], parameters)
+    values = printed(log)
+    for name in ("model_code", "model_trimmed_v"):
+        if name not in values:
+            raise BenchError(f"{folder}/vvp.log prints no {name}")
+    return int(values["model_code"]), values["model_trimmed_v"]
+
+
+# CIRCUIT SEARCH
+
+def unmatched(header):
+    """True when the corner's header switches mismatch off, as the circuit search needs."""
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", header, re.MULTILINE) is not None
+
+
+def circuit_search(folder, header, netlist):
+    """(code, trimmed offset in mV) of the offset deck's search, lm_trim in d_cosim."""
+    if not unmatched(header):
+        raise BenchError("the corner's header draws mismatch, and the circuit search runs without it")
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "lm_trim.vvp"
+    shutil.copyfile(TRIM_VVP, vvp)
+    place = folder / "search"
+    values = simulate(place, compose(SEARCH_DECK, header, netlist, vvp))
+    return int(round(needed(values, "code_final", place))), offset_mv(place, TRIMMED_WINDOW)
 
 
 # BLOCK RUNS
@@ -383,16 +501,19 @@ def child_cpu_s():
 
 
 def extract(folder, header, netlist, vdd):
-    """Runs the block decks and returns (model parameters, other figures)."""
+    """Runs the block decks and returns (model parameters, other figures, CPU seconds by deck)."""
     vvp = folder / "unused.vvp"
     levels = " ".join(f"p{index + 1}={dbm}" for index, dbm in enumerate(FRONT_LEVELS_DBM))
-    runs = {}
+    runs, seconds = {}, {}
     probes = f".param itest={TEST_CURRENT_A:g} fprobe={PROBE_HZ:g}"
     decks = (("macro", "macro", ""), ("front", "front", f".param {levels}"), ("if_lo", "if_lo", probes),
+             ("if_lo", f"if_lo_code{STEP_CODE}", f"{probes} code={STEP_CODE}"),
              ("if_lo", "if_lo_low", f"{probes} plo_dbm={LO_LOW_DBM:g}"), ("wake", "wake", ""))
     for deck, name, params in decks:
         place = folder / name
+        cpu = child_cpu_s()
         runs[name] = (place, simulate(place, compose(DECKS / f"{deck}.sp", header, netlist, vvp, params)))
+        seconds[name] = child_cpu_s() - cpu
     figures = {}
 
     # LO DRIVE
@@ -451,13 +572,30 @@ def extract(folder, header, netlist, vdd):
     high, low, knee, slope, _ = fit_swing(currents, swing["out"][ramp])
     figures["z_tia_swing_ohm"] = slope
 
-    # OFFSET AND DAC
+    # OFFSET AND DAC, QUAD HELD
     code = {name: needed(values, f"if_{name}", place) for name in ("code16", "code16_half", "code0", "code31", "code17")}
-    dac_step = (code["code0"] - code["code31"]) / 31
+    held_step = (code["code0"] - code["code31"]) / 31
     figures["offset_quad_held_v"] = code["code16"]
     figures["offset_lo_stopped_v"] = needed(values, "if_cross16", place)
     figures["dac_step_16_17_v"] = code["code16"] - code["code17"]
-    figures["half_unit_steps"] = (code["code16_half"] - code["code16"]) / dac_step
+    figures["half_unit_steps"] = (code["code16_half"] - code["code16"]) / held_step
+
+    # DAC STEP, LO RUNNING
+    # if_lo.sp at mid-scale and at the next code, at the LO drive of the offset. lm_model
+    # passes the DAC's current through its LO-dependent transimpedance, so its dac_step_v
+    # is that step before the LO's loss. Note that the circuit's DC step hardly moves with
+    # the LO, because ifn follows ifp at DC through vref: the model's step is exact at this
+    # LO drive only, and with the LO stopped it exceeds dac_step_quad_held_mv.
+    place, _ = runs[f"if_lo_code{STEP_CODE}"]
+    stepped = measure.read_wrdata(place / "if_lo.txt", ["out", "ref"])
+    start = stepped["time"][-1] - WINDOW_S
+    running_step = (offset - measure.mean_difference(stepped["time"], stepped["out"], stepped["ref"], start,
+                                                    WINDOW_S)) / (STEP_CODE - 16)
+    lo_path = {"z_tia_ohm": z_tia, "lo_loss_knee_v": loss_knee, "lo_loss_s_per_v2": loss / z_tia}
+    dac_step = step_before_loss(running_step, lo_path, gate_amplitude)
+    figures["dac_step_lo_running_mv"] = 1e3 * running_step
+    figures["dac_step_quad_held_mv"] = 1e3 * held_step
+    figures["dac_step_design_mv"] = 1e3 * DAC_STEP_DESIGN_V
 
     # WAKE-UP
     place, _ = runs["wake"]
@@ -498,7 +636,7 @@ def extract(folder, header, netlist, vdd):
     unusable = [name for name, value in {**parameters, **figures}.items() if not math.isfinite(value)]
     if unusable:
         raise BenchError(f"no finite value for {', '.join(unusable)}")
-    return parameters, figures
+    return parameters, figures, seconds
 
 
 def gain_equation_db(parameters, figures):
@@ -544,9 +682,9 @@ def run():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    cpu = child_cpu_s()
-    parameters, figures = extract(folder, header, netlist, vdd)
-    block_cpu = child_cpu_s() - cpu
+    parameters, figures, seconds = extract(folder, header, netlist, vdd)
+    step_cpu = seconds.pop(f"if_lo_code{STEP_CODE}")
+    block_cpu = sum(seconds.values())
 
     cpu = child_cpu_s()
     gain_transistor, conv_gate_peak = transistor_gain_db(folder, header, netlist)
@@ -580,15 +718,32 @@ def run():
     gain_model = measure.gain_db(last_window_amplitude(data))
     model_cpu = child_cpu_s() - cpu
 
+    # TRIM SEARCH, MODEL AND CIRCUIT
+    cpu = child_cpu_s()
+    model_code, model_trimmed = model_search(folder / "model_search", parameters, vdd, lo_amplitude)
+    model_search_cpu = child_cpu_s() - cpu
+    cpu = child_cpu_s()
+    circuit_code, circuit_trimmed_mv = circuit_search(folder / "circuit_search", header, netlist)
+    circuit_search_cpu = child_cpu_s() - cpu
+
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"conv_lo_gate_peak_v = {conv_gate_peak:.6g}")
     print(f"gain_equation_db = {gain_equation_db(parameters, figures):.4f}")
+    print(f"model_trimmed_mv = {1e3 * model_trimmed:.4f}")
+    print(f"circuit_trimmed_mv = {circuit_trimmed_mv:.4f}")
+    print(f"model_code = {model_code}")
+    print(f"circuit_code = {circuit_code}")
+    print(f"code_difference = {model_code - circuit_code}")
     print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"dac_step_cpu_s = {step_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"model_search_cpu_s = {model_search_cpu:.1f}")
+    print(f"circuit_search_cpu_s = {circuit_search_cpu:.1f}")
     print(f"conv_cpu_s = {conv_cpu:.1f}")
+    print(f"bench_cpu_s = {child_cpu_s():.1f}")
     print(f"gain_model_db = {gain_model:.4f}")
     print(f"gain_transistor_db = {gain_transistor:.4f}")
     print(f"gain_delta_db = {gain_model - gain_transistor:.4f}")
