@@ -47,7 +47,7 @@ module lm_model (
   real out_knee_v     = 0.0145;        // softness of the output limit
   real vref_v         = 1.360;         // TIA reference
   real offset_v       = 37.9e-3;       // if_out - vref at code 10000, half low, LO running
-  real dac_step_v     = 4.576e-3;      // if_out shift of one code step through z_tia_ohm, before LO loss
+  real dac_step_v     = 4.576e-3;      // if_out shift of one code step, LO running
   real comp_offset_v  = 0.0;
   real wake_delay_s   = 23.8e-9;       // dead time after pd falls
   real wake_bias_s    = 21.1e-9;       // bias and gain time constant
@@ -120,7 +120,7 @@ module lm_model (
   // ANALOG PATH
   task automatic advance(input real dt);
     real now, awake, bias_level, v_gate, i_rf, i_side_p, i_side_n, slope, i_if;
-    real lo_amplitude, lo_excess, z_if, i_trim, v_if;
+    real lo_amplitude, lo_excess, z_if, v_if;
 
     now = $realtime * 1e-9;
     powered = (pd === 1'b0) && (vddd > VDDD_PRESENT_V);
@@ -162,9 +162,9 @@ module lm_model (
     lo_excess = (lo_amplitude > lo_loss_knee_v) ? lo_amplitude - lo_loss_knee_v : 0.0;
     z_if = z_tia_ohm / (1.0 + z_tia_ohm * lo_loss_s_per_v2 * lo_excess * lo_excess);
 
-    // The trim DAC's steered current adds to the quad's and sees the same transimpedance
-    i_trim = dac_step_v / z_tia_ohm * code_value;
-    v_if = bias_level * (z_if * (i_if - i_trim) + offset_v);
+    // The trim DAC's current is DC, below the reference filter's corner, where ifn
+    // follows ifp. It misses the LO's loss of transimpedance, so its step is a constant.
+    v_if = bias_level * (z_if * i_if + offset_v - dac_step_v * code_value);
 
     // IF poles, exact for a held input so that a 1 ns step keeps the DC path right
     pole1 = pole1 + (v_if - pole1) * (1.0 - $exp(-2.0 * PI * if_pole1_hz * dt));

@@ -206,12 +206,6 @@ def test_fit_tail_fails_out_of_reach():
 LO_PATH = {"z_tia_ohm": 900.0, "lo_loss_knee_v": 0.3, "lo_loss_s_per_v2": 1e-3, "lo_gate_gain": 1.0}
 
 
-def test_step_before_loss_undoes_the_lo_loss():
-    # 0.5 V past the knee costs 900 * 1e-3 * 0.25 = 22.5 % of conductance
-    assert model_bench.step_before_loss(4e-3, LO_PATH, 0.8) == pytest.approx(4e-3 * 1.225, rel=1e-12)
-    assert model_bench.step_before_loss(4e-3, LO_PATH, 0.2) == pytest.approx(4e-3, rel=1e-12)
-
-
 def test_search_testbench_runs_the_circuit_sequence_with_the_lo():
     text = model_bench.search_testbench(1.62, 0.82)
     assert "lm_trim trim" in text and "lm_model dut" in text
@@ -220,7 +214,7 @@ def test_search_testbench_runs_the_circuit_sequence_with_the_lo():
 
 
 def search(tmp_path, lo_amplitude, **changes):
-    parameters = {**LO_PATH, "offset_v": 0.021, "dac_step_v": model_bench.step_before_loss(4e-3, LO_PATH, 0.8),
+    parameters = {**LO_PATH, "offset_v": 0.021, "dac_step_v": 4e-3,
                   **changes}
     return model_bench.model_search(tmp_path, parameters, 1.8, lo_amplitude)
 
@@ -232,11 +226,11 @@ def test_model_search_trims_with_the_step_taken_with_the_lo_running(tmp_path):
     assert residual == pytest.approx(1e-3, abs=0.02e-3)
 
 
-def test_model_step_grows_without_the_lo_loss(tmp_path):
-    # 4.9 mV a code with the LO stopped: the last code kept is 20, which leaves 1.4 mV
+def test_model_step_does_not_depend_on_the_lo(tmp_path):
+    # the same 4 mV a code with the LO stopped, so the same code 21
     code, residual = search(tmp_path, 0.0)
-    assert code == 20
-    assert residual == pytest.approx(0.021 - 4 * 4.9e-3, abs=0.02e-3)
+    assert code == 21
+    assert residual == pytest.approx(1e-3, abs=0.02e-3)
 
 
 def test_model_comparator_ignores_the_reference_still_waking(tmp_path):

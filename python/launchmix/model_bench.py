@@ -247,11 +247,6 @@ def lo_transimpedance(parameters, amplitude):
     return z_tia / (1 + z_tia * parameters["lo_loss_s_per_v2"] * excess ** 2)
 
 
-def step_before_loss(running_step, parameters, amplitude):
-    """lm_model's dac_step_v that gives running_step with a sine LO of this differential gate amplitude."""
-    return running_step * parameters["z_tia_ohm"] / lo_transimpedance(parameters, amplitude)
-
-
 def softplus(value):
     return np.where(value > 0, value + np.log1p(np.exp(-np.abs(value))), np.log1p(np.exp(np.minimum(value, 0))))
 
@@ -581,18 +576,15 @@ def extract(folder, header, netlist, vdd):
     figures["half_unit_steps"] = (code["code16_half"] - code["code16"]) / held_step
 
     # DAC STEP, LO RUNNING
-    # if_lo.sp at mid-scale and at the next code, at the LO drive of the offset. lm_model
-    # passes the DAC's current through its LO-dependent transimpedance, so its dac_step_v
-    # is that step before the LO's loss. Note that the circuit's DC step hardly moves with
-    # the LO, because ifn follows ifp at DC through vref: the model's step is exact at this
-    # LO drive only, and with the LO stopped it exceeds dac_step_quad_held_mv.
+    # if_lo.sp at mid-scale and at the next code, at the LO drive of the offset, so the
+    # offset and the step come from one operating point. The step hardly moves with the
+    # LO (dac_step_quad_held_mv beside it), because ifn follows ifp at DC through vref.
     place, _ = runs[f"if_lo_code{STEP_CODE}"]
     stepped = measure.read_wrdata(place / "if_lo.txt", ["out", "ref"])
     start = stepped["time"][-1] - WINDOW_S
     running_step = (offset - measure.mean_difference(stepped["time"], stepped["out"], stepped["ref"], start,
                                                     WINDOW_S)) / (STEP_CODE - 16)
-    lo_path = {"z_tia_ohm": z_tia, "lo_loss_knee_v": loss_knee, "lo_loss_s_per_v2": loss / z_tia}
-    dac_step = step_before_loss(running_step, lo_path, gate_amplitude)
+    dac_step = running_step
     figures["dac_step_lo_running_mv"] = 1e3 * running_step
     figures["dac_step_quad_held_mv"] = 1e3 * held_step
     figures["dac_step_design_mv"] = 1e3 * DAC_STEP_DESIGN_V
