@@ -9,7 +9,8 @@ before any circuit was drawn. A second reading of the plan later reported two mo
 A review of the drawn core, the model and the logic reported ten more (U1 to U10), and a
 review of the plan revised after it four (V1 to V4). The table keeps the failing case, its
 severity, the fix, and the test or run that covers it, with what that run showed. Of the
-last two reviews it holds U1 and V1, whose fixes have landed. The others have no run yet.
+last two reviews it holds U1, V1, U2, U3, U7, U9 and V2, whose fixes have landed. The
+others stay in the open items that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +116,11 @@ last two reviews it holds U1 and V1, whose fixes have landed. The others have no
      - misses wake_up, hidden by the benches
      - The bypass timer releases 0.25 to 0.46 us after enable and half holds the bypass on while a search runs. top reads its gain 0.2 us after the bypass has closed, and wake reads its final gain 0.7 us after the last release. Benches that start enabled hold half high for their first 150 ns (lo_start in control_hold), as the timer does at a wake-up, because the filter otherwise settles through their window.
      - wake (CI run of commit d32013d, extracted core): 0.365, 0.46 and 0.265 us at tt, ss_cold and ff_hot. A wake run at ss_cold showed 19.6 dB at 20 MHz while the bypass conducts and 14.95 dB after it (signoff sim while designing, before the OTA change). top's gain 17.79, 17.39 and 17.84 dB. The 27 C write-back repeat is a record of make trim-ends.
+   * - U2
+     - The model took its DAC step with the LO stopped and its offset with the LO running, and added the trim outside its transimpedance, so it trimmed to code 24 where the circuit found 26, and to 29 where the circuit saturated at 31.
+     - model wrong on the trim
+     - The model bench takes the offset and the step from the same LO-running runs (if_lo at codes 16 and 17). With the reference from ifp (U1) the circuit's step no longer follows the LO, because the DAC's current is DC and ifn follows ifp below the filter's corner, so lm_model adds the step outside the LO's loss of transimpedance instead of through it. The bench runs lm_trim's search around lm_model and, in the same run, the offset deck's search around the circuit, and prints both codes. The model has no comparator offset (comp_offset_v 0).
+     - model bench at tt (signoff sim of commit 5e8db29, extracted core): step 4.98 mV with the LO running and 5.01 mV with the quad held, model code 16 and circuit code 16 (row model_code, within one code at tt), residual -2.41 mV in the model and -1.67 mV in the circuit, 7.2 CPU minutes for the whole bench. Through the LO's loss, as first cut, the fitted loss at tt (z_tia_ohm 919 ohm, lo_loss_s_per_v2 0.88 mS/V², knee 0.334 V, gate amplitude 0.772 V) would make the model's step 15 % larger with the LO stopped than running, where the circuit's differs by 0.6 %.
    * - U3
      - The logic testbench read the code with six scan clocks only, which rotate the word back onto itself, so a scan that stores on every read passed all 962 checks, and the planted logic fault inverted the comparator on one bit only.
      - the R2 bug class escapes the bench
