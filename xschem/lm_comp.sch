@@ -12,15 +12,15 @@ C {iopin.sym} -900 -440 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -900 -400 0 0 {name=p6 lab=vssa}
 T {out = 1 when inp > inn, taken on the rising edge of clk and held by the SR latch.} -900 -800 0 0 0.3 0.3 {}
 T {clk low is the reset and the powered-down state: no stage draws static current.} -900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -700 0 0 0 {name=RTAP L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -700 0 0 0 {name=RTAP L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -700 -30 0 1 {name=l1 lab=inn}
 C {lab_pin.sym} -700 30 0 1 {name=l2 lab=innf}
 C {lab_pin.sym} -720 0 0 0 {name=l3 lab=vssa}
-T {about 2.3 kohm: isolates vref from the latch kickback and follows each DAC step within the 25 ns before a strobe} -610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 200 0 0 {name=CTAP W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 6.7 kohm, 12 ns with CTAP: isolates vref from the latch kickback and follows each DAC step within the 25 ns before a strobe} -610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 200 0 0 {name=CTAP W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -700 170 0 1 {name=l4 lab=innf}
 C {lab_pin.sym} -700 230 0 1 {name=l5 lab=vssa}
-T {about 5 pF, the IF load: inp and innf take the same kick} -610 180 0 0 0.2 0.2 {}
+T {about 1.8 pF, one 30 x 30 unit: CTAP joins the OTA's reference filter through RTAP, so it is kept small} -610 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MI1 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -483,7 +483,7 @@ T {REFERENCE FILTER} 4916 -620 0 0 0.3 0.3 {}
 T {The reference is ifp, the mirror diode, so the OTA holds ifn at the level of ifp at every corner and code, and only mismatch is left to trim.} 4916 -580 0 0 0.2 0.2 {}
 T {ifp reaches M2 through its own RC, because the OTA gives its reference the noise gain of the high-impedance mirror output, and because with ifn following ifp at the IF the gain rises by 3 to 5 dB.} 4916 -560 0 0 0.2 0.2 {}
 T {MBYP shorts RFL from enable until the timer trips MDETP and MDETN, so the filter starts at ifp, and again while hold is high, so the reference follows each DAC step of the search.} 4916 -540 0 0 0.2 0.2 {}
-T {The timer opens the bypass 0.25 us (ff_hot) to 0.46 us (ss_cold) after enable, well inside the wake-up budget, because the gain changes as it opens.} 4916 -520 0 0 0.2 0.2 {}
+T {The timer opens the bypass 0.28 us (ff_hot) to 0.52 us (ss_cold) after enable, well inside the wake-up budget, because the gain changes as it opens. It opens late enough that ifp has nearly settled from the LO start when MBYP turns off.} 4916 -520 0 0 0.2 0.2 {}
 T {MBYP kicks vref by under 1 mV as it opens, so the offset is read after it has closed, 0.78 us after enable with no search and 0.35 us after done.} 4916 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
 L=84
@@ -540,14 +540,14 @@ C {lab_pin.sym} 5720 -370 0 1 {name=l117 lab=timer_top}
 C {lab_pin.sym} 5720 -400 0 1 {name=l118 lab=vdda}
 T {head switch, so RTIM draws nothing in power-down} 5770 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5500 -300 0 0 {name=RTIM
-L=140
+L=161
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 5500 -330 0 1 {name=l150 lab=timer_top}
 C {lab_pin.sym} 5500 -270 0 1 {name=l151 lab=timer}
 C {lab_pin.sym} 5480 -300 0 0 {name=l152 lab=vssa}
-T {156 kohm of res_high_po, whose temperature coefficient ngspice models. RC 0.57 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
+T {161 kohm of res_high_po, whose temperature coefficient ngspice models. RC 0.59 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 -200 0 0 {name=MKT
 W=0.42
 L=0.15
@@ -685,7 +685,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 7120 -430 0 1 {name=l201 lab=vdda}
+C {lab_pin.sym} 7120 -430 0 1 {name=l201 lab=hold_pullup}
 C {lab_pin.sym} 7080 -400 0 0 {name=l202 lab=hold}
 C {lab_pin.sym} 7120 -370 0 1 {name=l203 lab=hold_b}
 C {lab_pin.sym} 7120 -400 0 1 {name=l204 lab=vdda}
@@ -745,3 +745,26 @@ C {lab_pin.sym} 7120 170 0 1 {name=l213 lab=det_mid}
 C {lab_pin.sym} 7080 200 0 0 {name=l214 lab=hold_b}
 C {lab_pin.sym} 7120 230 0 1 {name=l215 lab=vssa}
 C {lab_pin.sym} 7120 200 0 1 {name=l216 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 400 0 0 {name=MHSL
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7120 370 0 1 {name=l217 lab=vdda}
+C {lab_pin.sym} 7080 400 0 0 {name=l218 lab=pb}
+C {lab_pin.sym} 7120 430 0 1 {name=l219 lab=hold_pullup}
+C {lab_pin.sym} 7120 400 0 1 {name=l220 lab=vdda}
+T {starved as MSL1 is: with CHLD it holds the bypass on 35 ns (tt) to 62 ns (ss_cold) after a search, so the comparator's last reset kick and the last DAC step drain into ifp first} 7170 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7100 600 0 0 {name=CHLD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7100 570 0 1 {name=l221 lab=hold_b}
+C {lab_pin.sym} 7100 630 0 1 {name=l222 lab=vssa}
+T {0.1 pF} 7170 580 0 0 0.2 0.2 {}
