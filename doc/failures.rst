@@ -351,8 +351,73 @@ Trim over temperature
   switch opens 0.35 to 0.45 us after enable, while ifp is still rising by about 1.7 mV
   over its last 0.1 us, so vref is left under ifp, and the kick only partly offsets it.
   Both readings head for the same level (if_out minus vref near -0.95 mV), so the code
-  written back is right and only the filter's settling differs. No design change has
-  been tried yet, and the row is listed.
+  written back is right and only the filter's settling differs.
+* **Repeat at 27 C, where the filter's error comes from.** Seeds 2 and 5 were rerun with
+  ifp, vref, the comparator's tap (innf) and the bypass gate saved, on the circuit of
+  commit b859db8, where the repeat read -0.90 to -0.50 mV on seeds 1 to 6 (all six
+  outside 0.5 mV). Three parts were found.
+
+  - The comparator's clock falls on the same edge as done. Its reset kicks innf up by
+    about 1.6 mV (8 fC on 5 pF), and MBYP starts to open on that edge, so part of the
+    charge is left on the filter: +0.2 to +0.3 mV of vref minus ifp after the search.
+  - MBYP's own channel charge, about 1.5 fC, lands on vref as it opens, in both runs.
+  - In the write-back the release starts about 0.3 us after enable at tt, while ifp is still
+    rising by about 1 mV after the LO start. vref lags by ifp's slope times MBYP's
+    resistance times the 8.6 pF it charges, and is left 0.05 to 0.3 mV under ifp.
+
+* **Repeat at 27 C, first attempt: lighter tap, bypass held past the search, later
+  release.** Three changes, each tried first in scratch runs of seeds 2 and 5 with ideal
+  elements:
+
+  - CTAP is one 30 x 30 um unit (1.82 pF) and RTAP is 28 um long (6.7 kohm), so the tap
+    keeps its time constant (12 ns against 13 ns) and the filter drops from 8.6 to 5.4 pF
+    (0.45 us). The write-back's lag falls with it. Alone, this took seed 5 from -0.90 to
+    -0.51 mV.
+  - hold_b rises through a starved pull-up (MHSL, as MSL1) onto 0.1 pF (CHLD), so the
+    bypass stays on 35 ns longer after done at tt (62 ns at ss_cold) and most of the
+    comparator's reset kick drains into ifp first. This was sized on the ss_cold limit of
+    vref_filter_after_search. A 0.2 pF capacitor gave 339 ns there.
+  - RTIM is 161 um (161 kohm, RC 0.59 us), which starts the release 0.38 us after enable
+    at tt instead of 0.34 us (bypass bench), once ifp has nearly settled.
+
+  Seeds 5 and 2 read -0.37 and -0.27 mV with the tap and the later release alone, -0.37
+  and -0.25 mV with the tap and a hold from an ideal 100 kohm and 1 pF alone, and -0.27
+  and -0.18 mV with all three as built.
+
+  Over the 20 seeds at tt (signoff sim of benches/trim_ends.toml with the write-back at
+  27 C and 1.8 V only, circuit of commit 821bd3e) the repeat reads -0.28 to -0.13 mV, none
+  outside 0.5 mV, and every write-back keeps its code. Both readings now sit above ifp by
+  MBYP's own charge, +0.25 mV after the search and +0.12 to +0.15 mV in the write-back, so
+  the search still reads slightly higher. The search's offset is -5.94 to +1.92 mV with
+  codes 12 to 20. MHSL and CHLD are netlisted ahead of lm_trimdac and lm_comp, so every
+  seed now draws a new mismatch set for those two leaves. Seeds 1, 8 and 9 found codes
+  15, 19 and 18 (-4.94, -5.94 and -5.69 mV), and the same change built from an ideal
+  resistor and capacitor, which keeps the old draws, finds 14, 18 and 17 as before
+  (-0.17, -0.76 and -0.75 mV).
+
+  The other rows at tt, ss_cold and ff_hot (signoff sim, schematic leaves):
+
+  ==============================  ======================  ======================
+  Figure                          Commit b859db8          Commit 821bd3e
+  ==============================  ======================  ======================
+  vref_filter_closed              0.47, 0.66, 0.34 us     0.51, 0.71, 0.38 us
+  vref_filter_after_search        155, 220, 106 ns        191, 282, 127 ns
+  comparator_kickback             -0.44, -0.13, -0.67 mV  -0.38, -0.09, -0.39 mV
+  comp static trip offset         -0.44, -0.27, -0.74 mV  -1.26, -0.95, -1.86 mV
+  wake_up                         0.37, 0.46, 0.27 us     0.42, 0.41, 0.34 us
+  vref_settled (top)              +0.09, +0.26, 0.00 mV   -0.04, -0.02, -0.16 mV
+  tia_stability, tt               59.2 deg                59.2 deg
+  noise_figure, tt                17.25 dB                17.20 dB
+  trim_loop_residual, tt          -0.965 mV               -0.965 mV
+  Gain at 5 MHz (ifbw), tt        17.79 dB                17.91 dB
+  if_bandwidth, tt                59.4 MHz                57.6 MHz
+  powerdown_current, ff_hot       0.077 uA                0.077 uA
+  ==============================  ======================  ======================
+
+  Two figures moved against us. The lighter tap lets more of ifp's IF through to vref,
+  so the gain at 5 MHz rises by 0.12 dB. The kick on 1.82 pF is larger than on the IF
+  load at inp, so the comparator's trip with stiff inputs moves by about -0.8 mV at every
+  corner, while the kick shift itself shrinks.
 
 CI time
 -------
