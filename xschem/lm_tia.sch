@@ -767,4 +767,4 @@ T {starved as MSL1 is: hold_b rises slowly, so MBYP stays on until the comparato
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7100 600 0 0 {name=CHLD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 7100 570 0 1 {name=l221 lab=hold_b}
 C {lab_pin.sym} 7100 630 0 1 {name=l222 lab=vssa}
-T {about 40 fF with its fringe: a larger CHLD keeps MBYP on past 300 ns after a search at -40 C and 1.62 V on sf} 7170 580 0 0 0.2 0.2 {}
+T {about 20 fF: a larger CHLD keeps MBYP on past 300 ns after a search at -40 C and 1.62 V on sf} 7170 580 0 0 0.2 0.2 {}
