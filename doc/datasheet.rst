@@ -176,13 +176,12 @@ changes it. A start while a search runs is ignored, and pd during a search aband
 and restores the code held before it.
 
 The TIA's reference vref is ifp, the mirror diode, seen through a 0.5 MHz filter. Its
-bypass conducts from enable until the filter's own timer opens it, 0.25 us (ff_hot) to
-0.46 us (ss_cold) after enable, and again while the search runs, since half holds it. So
-the reference follows each step of the search, and the comparator strobes against the
-OTA's own reference. The bypass is off again 0.11 to 0.22 us after done (bypass bench on
-the schematic lm_bias and lm_tia, ``signoff sim`` runs while designing). As it opens it
-puts 0.2 to 0.6 mV on vref, which decays with 0.34 us. The testbenches read the trimmed
-offset 0.35 us after done. While the bypass conducts, the gain is 3 to 5 dB higher,
+bypass conducts from enable until the filter's own timer opens it, and again while the
+search runs, since half holds it. So the reference follows each step of the search, and
+the comparator strobes against the OTA's own reference. The bypass is off 0.39 us
+(ff_hot) to 0.72 us (ss_cold) after enable, and 127 to 248 ns after done (bypass, CI run
+of commit 79e16f4). The testbenches read the trimmed offset 0.35 us after done, and a
+write-back repeats it within 0.24 mV at 27 C and 1.8 V (make trim-ends). While the bypass conducts, the gain is 3 to 5 dB higher,
 because ifn then follows ifp at the IF. The LO must run from enable, so that the filter
 starts at the mixing level of ifp, which lies about 17 mV under its level with the LO
 stopped.
@@ -198,9 +197,9 @@ off, the stored code is written back before enable:
   second to sixth rising clock edges.
 * The code register takes the shifted word on the first clock after scan_en falls, while
   scan_load is still high. This takes 175 ns at 40 MHz.
-* Lower pd with the LO running. The gain is within 1 dB of final within 0.46 us (wake,
-  extracted core, ss_cold, CI run of commit d32013d), and the offset has settled once the
-  reference filter's bypass is off, 0.66 us after enable at ss_cold (bypass).
+* Lower pd with the LO running. The gain is within 1 dB of final within 0.565 us (wake,
+  extracted core, ss_cold, CI run of commit 79e16f4), and the offset has settled once the
+  reference filter's bypass is off, 0.72 us after enable at ss_cold (bypass).
 
 Power-down
 ----------
@@ -215,7 +214,9 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run signoff/launchmix.toml`` of commit
-e88b876 in a clean clone (the CI run of that commit), at tt (27 C, 1.8 V), ss_cold
+e88b876 in a clean clone (the CI run of that commit), except the rows on wake-up, the
+offset, the trim code and the DAC step, which come from the CI run of commit 79e16f4, and
+the rows marked make trim-process, recorded on the same circuit. They are at tt (27 C, 1.8 V), ss_cold
 (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V). Min and max are over those three corners, or
 over the 20 fixed mismatch seeds at tt where a row has seeds, and typ is tt. Extracted
 means lm_rfstage, lm_quad and lm_mirror extracted from their layouts inside the
@@ -283,9 +284,9 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (s11)
    * - Time from enable to gain within 1 dB of final
-     - 0.27
-     - 0.37
-     - 0.46
+     - 0.385
+     - 0.47
+     - 0.565
      - us
      - at most 2
      - extracted (wake)
@@ -304,16 +305,16 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (top)
    * - IF offset after trim, 20 seeds
-     - -3.30
+     - -5.48
      -
-     - +2.33
+     - +2.09
      - mV
      - within 20
      - extracted (offset)
-   * - IF offset before trim, 20 seeds (mean -1.53, sigma 12.2)
-     - -21.7
+   * - IF offset before trim, 20 seeds (sigma 12.5)
+     - -21.1
      -
-     - +19.4
+     - +20.6
      - mV
      -
      - extracted (offset)
@@ -325,12 +326,47 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      -
      - extracted (offset)
    * - IF offset after write-back at -40 C, 1.62 V and 85 C, 1.98 V
-     - -6.13
+     - -9.55
      -
-     - +7.67
+     - +7.10
      - mV
      - within 20
      - extracted (offset)
+   * - IF offset after trim, 20 seeds at each of ss, ff, sf and fs, 27 C
+     - -7.53
+     -
+     - +3.86
+     - mV
+     - within 20
+     - extracted (make trim-process)
+   * - IF offset before trim, same 80 seeds
+     - -24.6
+     -
+     - +25.0
+     - mV
+     -
+     - extracted (make trim-process)
+   * - Trim code found, same 80 seeds
+     - 11
+     -
+     - 22
+     -
+     -
+     - extracted (make trim-process)
+   * - IF offset after write-back of the same 80 seeds at -40 C, 1.62 V and 85 C, 1.98 V
+     - -10.80
+     -
+     - +10.27
+     - mV
+     - within 20
+     - extracted (make trim-process)
+   * - Trim DAC step from code 16 to 17, LO running (designed 5 mV)
+     - 4.86
+     - 4.98
+     - 5.12
+     - mV
+     -
+     - extracted (dac_step)
    * - Input IP3, two tones at -30 dBm each (25 and 35 MHz IF)
      -
      - -3.2

@@ -64,8 +64,8 @@ others stay in the open items that CI prints.
    * - R9
      - The StrongARM's kickback on the 2 kohm vref replica gave 12 mV of offset with the same sign on every die.
      - misses offset
-     - Preamplifier with a weak clocked tail, cut once the latch has decided, and the comparator's own 7 kohm and 5 pF tap on vref.
-     - Row comparator_kickback (comp, every corner): trip point on the real replica against the static one -0.13 to -0.67 mV, and static trip offset within 0.74 mV (CI run of commit d32013d, tap at 2.3 kohm; at 7 kohm -0.24 to -0.98 mV and 0.36 mV).
+     - Preamplifier with a weak clocked tail, cut once the latch has decided, and the comparator's own tap on vref (6.7 kohm on one 30 x 30 um MIM unit, 1.82 pF).
+     - Row comparator_kickback (comp, every corner, CI run of commit 79e16f4): trip point on the real replica against the static one -0.09 to -0.39 mV, and static trip offset -1.86 mV at ff_hot, because the 1.82 pF tap no longer matches the 5 pF IF load on the other input (-0.13 to -0.67 mV and within 0.74 mV with the earlier 5 pF tap, CI run of commit d32013d).
    * - R10
      - Each quad side empties when the RF current amplitude reaches its DC current, about 10 dB before the TIA compresses, so a model fitted to the TIA alone is 10 dB optimistic.
      - margin (model and datasheet)
@@ -84,8 +84,8 @@ others stay in the open items that CI prints.
    * - T1
      - The OTA's new vref filter (0.3 us) is still settling when the search strobes its MSB about 0.5 us after enable, tens of millivolts away at ff_hot.
      - misses offset on every die
-     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC timer (156 kohm res_high_po on 3.6 pF from vdda) ends it, and again while half is high, so the reference also follows each step of the search. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, and the second (0.96 Mohm of res_xhigh_po) 1.3 to 2.7 us after enable, which V1 ruled out.
-     - Row vref_settled (top, every corner, CI run of commit d32013d): the OTA's vref minus the comparator's at the MSB strobe +0.095 mV at tt, +0.26 mV at ss_cold, -0.001 mV at ff_hot, with the comparator's tap at 2.3 kohm (at 7 kohm it read +1.48 mV at ss_cold). Rows vref_filter_closed and vref_filter_after_search (bypass, schematic lm_bias and lm_tia): the bypass is off 0.47, 0.66 and 0.34 us after enable at tt, ss_cold and ff_hot, and 155, 220 and 106 ns after the end of a search, before the offset readings at 0.78 us after enable and 0.35 us after done.
+     - lm_tia bypasses its 83 kohm filter resistor with an LVT PMOS switch from enable until an RC timer (161 kohm res_high_po on 3.6 pF from vdda) ends it, and again while half is high, so the reference also follows each step of the search. The first timer, a 1 uA ramp, opened the bypass 0.56 to 1.7 us after enable, and the second (0.96 Mohm of res_xhigh_po) 1.3 to 2.7 us after enable, which V1 ruled out.
+     - Row vref_settled (top, every corner, CI run of commit d32013d): the OTA's vref minus the comparator's at the MSB strobe +0.095 mV at tt, +0.26 mV at ss_cold, -0.001 mV at ff_hot, with the comparator's tap at 2.3 kohm (at 7 kohm it read +1.48 mV at ss_cold). CI run of commit 79e16f4, with the tap on 1.82 pF: +0.026, +0.055 and -0.213 mV. Rows vref_filter_closed and vref_filter_after_search (bypass, schematic lm_bias and lm_tia, CI run of commit 79e16f4): the bypass is off 0.53, 0.72 and 0.39 us after enable at tt, ss_cold and ff_hot, and 179, 248 and 127 ns after the end of a search, before the offset readings at 0.78 us after enable and 0.35 us after done. Over the ten crossing corners (bypass bench while designing) the worst are 0.723 us (ss_hot_lowv) and 281 ns (sf_cold).
    * - T2
      - Trim over temperature as separate runs of the search and four write-backs would cost 11 to 17 CPU minutes a seed.
      - misses the CI aim
@@ -110,17 +110,17 @@ others stay in the open items that CI prints.
      - Production trim at 27 C and 1.8 V on slow-NMOS material: with the TIA's reference from a replica on vdda, ifn sat 22 to 26 mV above ifp with the LO running, the quad's drain sensitivity made it +38 mV (tt) and +60 mV (ss_cold) of systematic offset, and the code saturated at 31 on 3 of 10 ss seeds.
      - misses offset on slow wafers
      - The OTA's reference and the comparator's come from ifp through the existing 0.5 MHz filter, and the vref replica is gone, so V(ifn) equals V(ifp) at DC at every corner and code. The OTA's NMOS mirror keeps the density of its PMOS loads, because at L 1.5 it put -12 mV of systematic offset back (doc/failures.rst, Noise).
-     - CI run of commit d32013d, extracted core: top without mismatch finds code 16 at tt, ss_cold and ff_hot (codes 26 at tt and 31 at ss_cold before). offset over 20 seeds at tt (CI run of commit a1549e6): untrimmed -24.5 to +20.2 mV (mean -0.26 mV), codes found 12 to 20, trimmed -3.02 to +2.28 mV, written back at -40 C, 1.62 V and 85 C, 1.98 V -5.88 to +7.98 mV (-19.1 mV worst before). Not run yet: the trim over the four process skews (make trim-process), the code band row, the DAC step measured in the circuit, and the quad's LO-to-IF coupling balance in the layout (U7).
+     - CI run of commit 79e16f4, extracted core: top without mismatch finds code 16 at tt, ss_cold and ff_hot inside the code_band row's 6 to 25 (codes 26 at tt and 31 at ss_cold before). offset over 20 seeds at tt: untrimmed -21.1 to +20.6 mV, codes 12 to 20, trimmed -5.48 to +2.09 mV, written back at -40 C, 1.62 V and 85 C, 1.98 V -9.55 to +7.10 mV (-19.1 mV worst before). make trim-process (circuit of commit bba06a4): 20 seeds at each of ss, ff, sf and fs, codes 11 to 22, trimmed -7.53 to +3.86 mV, written back -10.80 to +10.27 mV, every one of the 80 seeds within 20 mV. Its first run (circuit of commit b859db8) left 10 sf seeds at -20.6 to -31.1 mV after the write-back at -40 C and 1.62 V, because the bypass could not charge the filter onto ifp before the timer ended there, and MBYP went from W 4 to W 16 (doc/failures.rst, Trim over temperature). The DAC step inside the whole circuit with the LO running (dac_step): 4.86 to 5.12 mV from code 16 to 17 and 4.87 to 5.11 mV averaged from 8 to 24, against the designed 5 mV.
    * - V1
      - With ifp as the reference, the filter's bypass changes the gain: while it conducts ifn follows ifp at the IF, so a release 1.3 to 2.8 us after enable leaves the gain off its final value past 2 us, and wake and top read it before the release.
      - misses wake_up, hidden by the benches
-     - The bypass timer releases 0.25 to 0.46 us after enable and half holds the bypass on while a search runs. top reads its gain 0.2 us after the bypass has closed, and wake reads its final gain 0.7 us after the last release. Benches that start enabled hold half high for their first 150 ns (lo_start in control_hold), as the timer does at a wake-up, because the filter otherwise settles through their window.
-     - wake (CI run of commit d32013d, extracted core): 0.365, 0.46 and 0.265 us at tt, ss_cold and ff_hot. A wake run at ss_cold showed 19.6 dB at 20 MHz while the bypass conducts and 14.95 dB after it (signoff sim while designing, before the OTA change). top's gain 17.79, 17.39 and 17.84 dB. The 27 C write-back repeat is a record of make trim-ends.
+     - The bypass timer starts its release 0.28 to 0.52 us after enable and half holds the bypass on while a search runs. top reads its gain 0.2 us after the bypass has closed, and wake reads its final gain 0.7 us after the last release. Benches that start enabled hold half high for their first 150 ns (lo_start in control_hold), as the timer does at a wake-up, because the filter otherwise settles through their window.
+     - wake (CI run of commit 79e16f4, extracted core): 0.47, 0.565 and 0.385 us at tt, ss_cold and ff_hot (0.365, 0.46 and 0.265 us in the CI run of commit d32013d, before the later release). A wake run at ss_cold showed 19.6 dB at 20 MHz while the bypass conducts and 14.95 dB after it (signoff sim while designing, before the OTA change). top's gain 17.78, 17.37 and 17.84 dB (CI run of commit 79e16f4). The 27 C write-back repeat is a record of make trim-ends.
    * - U2
      - The model took its DAC step with the LO stopped and its offset with the LO running, and added the trim outside its transimpedance, so it trimmed to code 24 where the circuit found 26, and to 29 where the circuit saturated at 31.
      - model wrong on the trim
      - The model bench takes the offset and the step from the same LO-running runs (if_lo at codes 16 and 17). With the reference from ifp (U1) the circuit's step no longer follows the LO, because the DAC's current is DC and ifn follows ifp below the filter's corner, so lm_model adds the step outside the LO's loss of transimpedance instead of through it. The bench runs lm_trim's search around lm_model and, in the same run, the offset deck's search around the circuit, and prints both codes. The model has no comparator offset (comp_offset_v 0).
-     - model bench at tt (signoff sim of commit 5e8db29, extracted core): step 4.98 mV with the LO running and 5.01 mV with the quad held, model code 16 and circuit code 16 (row model_code, within one code at tt), residual -2.41 mV in the model and -1.67 mV in the circuit, 7.2 CPU minutes for the whole bench. Through the LO's loss, as first cut, the fitted loss at tt (z_tia_ohm 919 ohm, lo_loss_s_per_v2 0.88 mS/V², knee 0.334 V, gate amplitude 0.772 V) would make the model's step 15 % larger with the LO stopped than running, where the circuit's differs by 0.6 %.
+     - model bench (CI run of commit 79e16f4, extracted core): model code 16 and circuit code 16 at tt, ss_cold and ff_hot (row model_code at tt). Steps with the LO running 4.98, 4.88 and 5.12 mV, with the quad held 5.01, 4.95 and 5.12 mV. Residual after the search 1.03, 0.94 and -2.30 mV in the model, -1.52, 1.44 and -3.74 mV in the circuit. The whole bench took 423 to 454 CPU seconds a corner. Through the LO's loss, as first cut, the fitted loss at tt (z_tia_ohm 919 ohm, lo_loss_s_per_v2 0.88 mS/V², knee 0.334 V, gate amplitude 0.772 V) would make the model's step 15 % larger with the LO stopped than running, where the circuit's differs by 0.6 %.
    * - U3
      - The logic testbench read the code with six scan clocks only, which rotate the word back onto itself, so a scan that stores on every read passed all 962 checks, and the planted logic fault inverted the comparator on one bit only.
      - the R2 bug class escapes the bench
