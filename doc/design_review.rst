@@ -140,7 +140,7 @@ others stay in the open items that CI prints.
      - The additions of the revised plan would take CI well past its 30 minute aim.
      - misses the CI aim
      - The offset decks keep trtol at 7 with the logic's XSPICE devices in the circuit (doc/failures.rst, CI time), which halved the offset bench. The comparison and fault rows added run at tt alone.
-     - Clean-clone CI of commit a1549e6: 18.9 minutes and 126 CPU minutes. Of commit e88b876, with dac_step, model_gain and its fault added: 27.6 minutes and 166 CPU minutes, with one model bench at a time of other work sharing the machine.
+     - Clean-clone CI of commit 79e16f4, with the model's code row and nothing else on the machine: 28.0 minutes and 155 CPU minutes. Of commit a1549e6: 18.9 minutes and 126 CPU minutes. Of commit e88b876, with dac_step, model_gain and its fault added: 27.6 minutes and 166 CPU minutes, with one model bench at a time of other work sharing the machine.
 
 Runs
 ----

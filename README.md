@@ -142,6 +142,6 @@ Each ngspice run is single-threaded. Times are the wall time of one run, from th
 | logic | testbench and reset test in Icarus | 6 s | once, again under the scan-store fault |
 | startup, pdown, s11, tia_loop, trimdac, bypass | transients, AC and DC | 8 s or less | 3 corners (pdown at ff_hot), tia_loop again under the Miller fault |
 
-The whole `.ci/run` of commit a1549e6 on a clean clone with an empty HOME took 18.9 minutes of wall time and 126 CPU minutes on 8 cores (31.5 minutes and 221 CPU minutes for commit d32013d). The run of commit e88b876, with the dac_step bench, the model's gain row and its crossed-LO fault added, took 27.6 minutes and 166 CPU minutes, while the simulations of one model bench at a time shared the machine. The offset bench's 20 seeds took about 72 of those CPU minutes against 163, because ngspice had lowered trtol to 1 for the whole circuit for the sake of the logic's XSPICE devices, and the offset decks now keep it at 7 (doc/failures.rst, CI time).
+The whole `.ci/run` of commit 79e16f4 on a clean clone with an empty HOME, with nothing else on the machine, took 28.0 minutes of wall time and 155 CPU minutes on 8 cores, with every configuration passing, the model bench's two searches and step run added (423 to 454 CPU seconds a corner for that bench). A first run of the same commit, beside the end of `make trim-process`, took 36.6 minutes. The per-bench times in the table above are from the earlier runs named there. The run of commit a1549e6 on a clean clone with an empty HOME took 18.9 minutes of wall time and 126 CPU minutes on 8 cores (31.5 minutes and 221 CPU minutes for commit d32013d). The run of commit e88b876, with the dac_step bench, the model's gain row and its crossed-LO fault added, took 27.6 minutes and 166 CPU minutes, while the simulations of one model bench at a time shared the machine. The offset bench's 20 seeds took about 72 of those CPU minutes against 163, because ngspice had lowered trtol to 1 for the whole circuit for the sake of the logic's XSPICE devices, and the offset decks now keep it at 7 (doc/failures.rst, CI time).
 
 The benches of `make crossings` were run on the drawn core at the ten crossing corners (`doc/records/crossings.md`, circuit of commit d32013d): every figure is within its limit there, the gain with 0 dBm of LO stays within 0.22 dB of its value at +3 dBm, the phase margin is at least 54.1 deg, and the bypass of the TIA's reference filter is off 0.34 to 0.66 us after enable and 97 to 252 ns after the end of a search, before the offset readings of the trim sequence.
