@@ -16,7 +16,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} -700 0 0 0 {name=RTAP L=28 model=res_high_
 C {lab_pin.sym} -700 -30 0 1 {name=l1 lab=inn}
 C {lab_pin.sym} -700 30 0 1 {name=l2 lab=innf}
 C {lab_pin.sym} -720 0 0 0 {name=l3 lab=vssa}
-T {about 6.4 kohm, 11.6 ns with CTAP: isolates vref from the latch kickback and follows each DAC step within the 25 ns before a strobe} -610 -20 0 0 0.2 0.2 {}
+T {about 6.7 kohm, 12 ns with CTAP: isolates vref from the latch kickback and follows each DAC step within the 25 ns before a strobe} -610 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 200 0 0 {name=CTAP W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -700 170 0 1 {name=l4 lab=innf}
 C {lab_pin.sym} -700 230 0 1 {name=l5 lab=vssa}

@@ -484,7 +484,7 @@ T {The reference is ifp, the mirror diode, so the OTA holds ifn at the level of 
 T {ifp reaches M2 through its own RC, because the OTA gives its reference the noise gain of the high-impedance mirror output, and because with ifn following ifp at the IF the gain rises by 3 to 5 dB.} 4916 -560 0 0 0.2 0.2 {}
 T {MBYP shorts RFL from enable until the timer trips MDETP and MDETN, so the filter starts at ifp, and again while hold is high, so the reference follows each DAC step of the search.} 4916 -540 0 0 0.2 0.2 {}
 T {The timer opens the bypass 0.28 us (ff_hot) to 0.52 us (ss_cold) after enable, well inside the wake-up budget, because the gain changes as it opens. It opens late enough that ifp has nearly settled from the LO start when MBYP turns off.} 4916 -520 0 0 0.2 0.2 {}
-T {MBYP kicks vref by under 1 mV as it opens, so the offset is read after it has closed, 0.78 us after enable with no search and 0.35 us after done.} 4916 -500 0 0 0.2 0.2 {}
+T {MBYP kicks vref as it opens, so the offset is read after it has closed, 0.78 us after enable with no search and 0.35 us after done.} 4916 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -400 0 0 {name=RFL
 L=84
 model=res_high_po_0p35
@@ -547,7 +547,7 @@ mult=1}
 C {lab_pin.sym} 5500 -330 0 1 {name=l150 lab=timer_top}
 C {lab_pin.sym} 5500 -270 0 1 {name=l151 lab=timer}
 C {lab_pin.sym} 5480 -300 0 0 {name=l152 lab=vssa}
-T {179 kohm of res_high_po, whose temperature coefficient ngspice models. RC 0.65 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
+T {161 kohm of res_high_po, whose temperature coefficient ngspice models. RC 0.59 us with CTIM1 and CTIM2} 5300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 -200 0 0 {name=MKT
 W=0.42
 L=0.15
