@@ -206,9 +206,10 @@ Power-down
 
 pd high, or vddd absent, turns off every analog branch: the bias core is cut at its
 resistor, PMOS gates go to vdda, and the quad gates and vlo_cm go to vssa. The supply
-current is then 0.077 uA with pd high and with vddd absent at ff_hot (pdown,
-CI run of commit e88b876). The LO should be stopped while the macro is powered down. The code register and the
-scan path stay on vddd.
+current is then 0.077 uA with pd high and with vddd absent at ff_hot, for one state of
+lm_comp's output latch (pdown, CI run of commit e88b876; see Electrical
+characteristics). The LO should be stopped while the macro is powered down. The code
+register and the scan path stay on vddd.
 
 Electrical characteristics
 --------------------------
@@ -402,7 +403,7 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      - mA
      - at most 8 at tt
      - extracted (conv)
-   * - Supply current, powered down, ff_hot (worse of pd high and vddd absent)
+   * - Supply current, powered down, ff_hot, one state of lm_comp's latch (worse of pd high and vddd absent)
      -
      -
      - 0.077
@@ -423,6 +424,10 @@ schematic macro. RF at -40 dBm and 2.45 GHz, LO at +3 dBm and 2.445 GHz, IF load
      - us
      - at most 1
      - schematic (startup)
+
+The powered-down supply current is given for one state of lm_comp's SR latch. The latch
+stays on vdda and keeps its last decision through pd, the last strobe of a search or the
+state power-up left, and its other state draws more.
 
 The IF output sits near the TIA's vref, which is the mirror diode's level and follows
 vdda less a PMOS source-gate voltage, so its DC level moves by 0.7 V over the corners.

@@ -93,7 +93,7 @@ The TIA's reference is ifp, the mirror diode, seen through a 0.5 MHz filter, so 
 | OTA vref filter bypass off after enable, no search (bypass) | at most 0.75 us | 0.72 us | ss_cold | 0.39 to 0.72 us | met, schematic (lm_bias and lm_tia) |
 | OTA vref filter bypass off after the search ends (bypass) | at most 300 ns | 248 ns | ss_cold | 127 to 248 ns | met, schematic (lm_bias and lm_tia) |
 | Supply current, enabled (conv) | at most 8 mA at tt | 3.50 mA | tt | | met, extracted core |
-| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA | ff_hot | | met, extracted core |
+| Analog supply current, powered down (pdown) | at most 5 uA at ff_hot | 0.077 uA, one state of lm_comp's latch | ff_hot | | met, extracted core |
 | TIA loop phase margin (tia_loop) | at least 45 deg | 56.6 deg | ss_cold | 56.6 to 60.1 deg | met, extracted mirror |
 | Bias start-up, enable and supply ramp (startup) | at most 1 us | 0.29 us | ss_cold | 0.25 to 0.29 us | met, schematic (lm_bias alone) |
 | Model minus transistors, gain at 5 MHz IF (model) | within +-1 dB | -0.34 dB | tt | -0.34 to -0.12 dB | met, model and extracted core |
